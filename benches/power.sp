@@ -1,0 +1,76 @@
+PERIOD-CAP power during a conversion, control on transistors
+.include ../ip/period_cap_analog.spice
+.include ../build/gates/period_cap_ctrl.spice
+.include trim.inc
+
+.param csense=2p
+.param tclk=4n
+.param tstop={40n + 1.3*2.4p*150k + 1.3*(csense + 0.5p)*150k + 120n}
+.param vmid={vdd/2}
+
+* analog and control supplies, each through 1 ohm
+vanalog analog_source 0 {vdd}
+ranalog analog_source vdd_analog 1
+vcontrol control_source 0 {vdd}
+rcontrol control_source vdd_control 1
+iib ibias 0 2u
+rib ibias 0 20meg
+cib ibias 0 1p
+vthreshold vth_source 0 0.3
+rthreshold vth_source vth 2k
+
+* clock, 250 MHz with 100 ps edges
+vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 1.9n {tclk})
+rclock clk_source clk 50
+
+* sensor with its parasitics
+rsensor sen sen_plate 100
+csensor sen_plate 0 {csense}
+cpad sen 0 0.3p
+rleak sen 0 500meg
+
+* trim pins
+vtrim0 trim0 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+
+xdut vdd_analog 0 ibias vth clk sen trim0 trim1 trim2 dis sel_ref sel_sen line_en cmp
++ tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7 period_cap_analog
+
+* reset and start
+vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
+rreset reset_source rst_n 50
+vstart start_source 0 pwl(0 0 15n 0 15.1n {vdd} 23n {vdd} 23.1n 0)
+rstart start_source start 50
+
+xcontrol vdd_control 0 clk rst_n start cmp tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7
++ dis sel_ref sel_sen line_en done err
++ t_ref0 t_ref1 t_ref2 t_ref3 t_ref4 t_ref5 t_ref6 t_ref7 t_ref8 t_ref9 t_ref10 t_ref11 t_ref12
++ t_sen0 t_sen1 t_sen2 t_sen3 t_sen4 t_sen5 t_sen6 t_sen7 t_sen8 t_sen9 t_sen10 t_sen11 t_sen12
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 ratio7 ratio8 ratio9 ratio10 ratio11 ratio12 ratio13
++ ratio14 ratio15 period_cap_ctrl
+
+.save v(analog_source) v(line_en) v(done) v(cmp) i(vanalog) i(vcontrol)
+.tran 100p {tstop}
+
+* window from the first reset cycle to done, the divide included
+* quit ends the run here, since batch mode would start the analysis again
+.control
+run
+meas tran supply_level find v(analog_source) at=10n
+let half = supply_level/2
+meas tran window_begin when v(line_en)=$&half rise=1
+meas tran window_end when v(done)=$&half rise=1
+meas tran analog_current avg i(vanalog) from=$&window_begin to=$&window_end
+meas tran control_current avg i(vcontrol) from=$&window_begin to=$&window_end
+let analog_power = -analog_current*supply_level/1u
+let control_power = -control_current*supply_level/1u
+let total_power = analog_power + control_power
+let window = (window_end - window_begin)/1n
+echo "analog_uw = $&analog_power"
+echo "control_uw = $&control_power"
+echo "power_uw = $&total_power"
+echo "window_ns = $&window"
+quit
+.endc
+.end

@@ -1,0 +1,49 @@
+.subckt charge_source vdd vss ibias out ib_cmp ib_dly
+
+* input diode
+* the resistor sets the mirror's vsd, and its far end (ibias) serves as the cascode gate
+* mirror device, the same as the output device
+xm1 s1 x vdd vdd sg13_lv_pmos w=1.5u l=5u ng=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* cascode at gm/id about 18 for a low vdsat
+xm2 x ibias s1 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 80 kohm, 0.16 V at 2 uA, rppd for its small spread and temperature coefficient
+xr1 x ibias vss rppd w=0.5u l=30.6u b=4
+
+* output
+* gm/id 5 at tt and 5.8 when cold, so that it adds little current noise
+xm3 s3 gate vdd vdd sg13_lv_pmos w=1.5u l=5u ng=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* as xm2, saturated up to out = 0.4 V at ss, 1.08 V
+xm4 out ibias s3 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* gate filter
+* the 2 us corner leaves the output device as the only noise source within the ramp band
+* 2 Mohm, no dc current flows through it
+xr2 x gate vss rhigh w=0.5u l=33.1u b=19
+* 1 pF to vdd so that the gate follows the supply
+xc1 gate vdd cap_cmim w=26u l=26u
+
+* copy for the nmos diode
+* 1 uA, half of xm1 by one finger of the same width
+xm5 s5 x vdd vdd sg13_lv_pmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* half of xm2
+xm6 ncas ibias s5 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 180 kohm, 0.18 V at 1 uA
+xr3 ncas ngate vss rppd w=0.5u l=34.4u b=9
+
+* nmos diode
+* cascode at gm/id about 25
+xm7 ngate ncas s7 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gm/id about 25, the low vgs keeps xm6 saturated at ss, -40 C, 1.08 V
+xm8 s7 ngate vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* comparator bias
+* 2 uA, twice xm7 and xm8
+xm9 ib_cmp ncas s9 vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm10 s9 ngate vss vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* delay line bias
+* 2 uA, twice xm7 and xm8
+xm11 ib_dly ncas s11 vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm12 s11 ngate vss vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+.ends

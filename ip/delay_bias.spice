@@ -1,0 +1,31 @@
+.subckt delay_bias vdd vss ib trim0 trim1 trim2 pbias nbias
+
+* input mirror
+* ib diode: four 1u/1u units, low vsg leaves headroom for the cascoded sink that drives ib
+xmib ib ib vdd vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* copy of 3/4 ib into the nbias diode
+xmcopy nbias ib vdd vdd sg13_lv_pmos w=3u l=1u ng=3 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* supply term
+* two diode drops below vdd across the resistor, so with the ib copy the current follows vdd less about 0.5 V as the stage delay does
+xmsup sup sup vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrsup sup nbias vss rppd w=0.5u l=350u b=0
+
+* nbias diode
+* 13 fixed units of 0.15u/1u plus binary legs of 1, 2 and 4 units, one unit is about 6% of the delay
+xmnd nbias nbias vss vss sg13_lv_nmos w=1.95u l=1u ng=13 as=0.663p ad=0.663p ps=4.58u pd=4.58u
+xmleg0 nbias nbias leg0 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmleg1 nbias nbias leg1 vss sg13_lv_nmos w=0.3u l=1u ng=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmleg2 nbias nbias leg2 vss sg13_lv_nmos w=0.6u l=1u ng=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* trim switches
+* wide and short, a few mV in triode at the leg current
+xmsw0 leg0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsw1 leg1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsw2 leg2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pbias
+* 12 units from nbias into the pmos diode, pmos starve current about 0.7 of the nmos for equal edges
+xmnp pbias nbias vss vss sg13_lv_nmos w=1.8u l=1u ng=12 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xmpd pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends delay_bias

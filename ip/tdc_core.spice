@@ -1,0 +1,67 @@
+.include delay_stage.spice
+.include delay_bias.spice
+.include tspc_ff.spice
+
+.subckt tdc_core vdd vss clk line_en stop ib trim0 trim1 trim2 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7
+
+* gated clock buffer
+xmg1 clk_n clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmg2 clk_n line_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmg3 clk_n clk gate1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmg4 gate1 line_en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmg5 line clk_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg6 line clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bias
+xbias vdd vss ib trim0 trim1 trim2 pbias nbias delay_bias
+
+* delay line
+* the first dummy is held static and only matches the row end, the last one loads s_8 like a real next stage
+xdummy0 vdd vss vss s_0 pbias nbias delay_stage
+xstage1 vdd vss line s_1 pbias nbias delay_stage
+xstage2 vdd vss s_1 s_2 pbias nbias delay_stage
+xstage3 vdd vss s_2 s_3 pbias nbias delay_stage
+xstage4 vdd vss s_3 s_4 pbias nbias delay_stage
+xstage5 vdd vss s_4 s_5 pbias nbias delay_stage
+xstage6 vdd vss s_5 s_6 pbias nbias delay_stage
+xstage7 vdd vss s_6 s_7 pbias nbias delay_stage
+xstage8 vdd vss s_7 s_8 pbias nbias delay_stage
+xdummy9 vdd vss s_8 s_9 pbias nbias delay_stage
+
+* stop tree
+xmr1 stop_b stop vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr2 stop_b stop vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb1p ck_1 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb1n ck_1 stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb2p ck_2 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb2n ck_2 stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmb3p ck_3 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb3n ck_3 stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* flip-flops
+xff1 vdd vss s_1 ck_1 tap_q0 tspc_ff
+xff2 vdd vss s_2 ck_1 tap_q1 tspc_ff
+xff3 vdd vss s_3 ck_1 tap_q2 tspc_ff
+xff4 vdd vss s_4 ck_2 tap_q3 tspc_ff
+xff5 vdd vss s_5 ck_2 tap_q4 tspc_ff
+xff6 vdd vss s_6 ck_2 tap_q5 tspc_ff
+xff7 vdd vss s_7 ck_3 tap_q6 tspc_ff
+xff8 vdd vss s_8 ck_3 tap_q7 tspc_ff
+xffdummy vdd vss s_9 ck_3 q_dummy tspc_ff
+
+* wire loads
+xwline line vss cparasitic c=3f
+xws1 s_1 vss cparasitic c=1.5f
+xws2 s_2 vss cparasitic c=1.5f
+xws3 s_3 vss cparasitic c=1.5f
+xws4 s_4 vss cparasitic c=1.5f
+xws5 s_5 vss cparasitic c=1.5f
+xws6 s_6 vss cparasitic c=1.5f
+xws7 s_7 vss cparasitic c=1.5f
+xws8 s_8 vss cparasitic c=1.5f
+xws9 s_9 vss cparasitic c=1.5f
+xwtrunk stop_b vss cparasitic c=5f
+xwck1 ck_1 vss cparasitic c=3f
+xwck2 ck_2 vss cparasitic c=3f
+xwck3 ck_3 vss cparasitic c=3f
+.ends tdc_core
