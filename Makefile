@@ -15,9 +15,9 @@ $(BUILD)/rtl/period_cap_ctrl.vvp: $(RTL)
 
 gates: $(BUILD)/gates/period_cap_ctrl.spice
 
-$(BUILD)/gates/period_cap_ctrl.spice: $(RTL) flow/synth.ys flow/gates_to_spice.py
+$(BUILD)/gates/period_cap_ctrl.spice: $(RTL) flow/synth.tcl flow/gates_to_spice.py
 	mkdir -p $(dir $@)
-	yosys -q -l $(BUILD)/gates/synth.log -s flow/synth.ys
+	yosys -q -l $(BUILD)/gates/synth.log -c flow/synth.tcl
 	$(PYTHON) flow/gates_to_spice.py $(BUILD)/gates/period_cap_ctrl.v $@
 
 test: rtl

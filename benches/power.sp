@@ -50,6 +50,10 @@ xcontrol vdd_control 0 clk rst_n start cmp tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 ta
 + ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 ratio7 ratio8 ratio9 ratio10 ratio11 ratio12 ratio13
 + ratio14 ratio15 period_cap_ctrl
 
+* An average current needs less precision than a timing edge, so this run relaxes reltol to
+* keep the 2,400 logic transistors within the CI budget.
+.option reltol=1e-3
+
 .save v(analog_source) v(line_en) v(done) v(cmp) i(vanalog) i(vcontrol)
 .tran 100p {tstop}
 

@@ -62,8 +62,8 @@ actl [clk_d rst_n_d start_d cmp_d tap_d7 tap_d6 tap_d5 tap_d4 tap_d3 tap_d2 tap_
 + t_sen_d12 t_sen_d11 t_sen_d10 t_sen_d9 t_sen_d8 t_sen_d7 t_sen_d6 t_sen_d5 t_sen_d4 t_sen_d3 t_sen_d2 t_sen_d1 t_sen_d0
 + ratio_d15 ratio_d14 ratio_d13 ratio_d12 ratio_d11 ratio_d10 ratio_d9 ratio_d8 ratio_d7 ratio_d6 ratio_d5 ratio_d4
 + ratio_d3 ratio_d2 ratio_d1 ratio_d0 done_d err_d] control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/period_cap_ctrl.vvp"]
-.model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=2p fall_delay=2p)
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/period_cap_ctrl.vvp"] delay=10p
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p)
 
 * control outputs through kit buffers
 adac [dis_d sel_ref_d sel_sen_d line_en_d] [dis_logic sel_ref_logic sel_sen_logic line_en_logic] to_pins

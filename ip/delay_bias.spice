@@ -12,8 +12,8 @@ xmsup sup sup vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=4.68u pd=
 xrsup sup nbias vss rppd w=0.5u l=350u b=0
 
 * nbias diode
-* 13 fixed units of 0.15u/1u plus binary legs of 1, 2 and 4 units, one unit is about 6% of the delay
-xmnd nbias nbias vss vss sg13_lv_nmos w=1.95u l=1u ng=13 as=0.663p ad=0.663p ps=4.58u pd=4.58u
+* 14 fixed units of 0.15u/1u plus binary legs of 1, 2 and 4 units, one unit is about 6% of the delay
+xmnd nbias nbias vss vss sg13_lv_nmos w=2.1u l=1u ng=14 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 xmleg0 nbias nbias leg0 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmleg1 nbias nbias leg1 vss sg13_lv_nmos w=0.3u l=1u ng=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmleg2 nbias nbias leg2 vss sg13_lv_nmos w=0.6u l=1u ng=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -25,7 +25,12 @@ xmsw1 leg1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 xmsw2 leg2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pbias
-* 12 units from nbias into the pmos diode, pmos starve current about 0.7 of the nmos for equal edges
-xmnp pbias nbias vss vss sg13_lv_nmos w=1.8u l=1u ng=12 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* 6 units from nbias into the pmos diode, the stage pmos gets about 0.6 of the nmos current since the buffer threshold sits below mid-rail
+xmnp pbias nbias vss vss sg13_lv_nmos w=0.9u l=1u ng=6 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xmpd pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bias decoupling
+* holds pbias to vdd and nbias to vss through supply and ground steps from the stop tree and flip-flops
+xcpbias pbias vdd cap_cmim w=8u l=8u
+xcnbias nbias vss cap_cmim w=8u l=8u
 .ends delay_bias

@@ -8,7 +8,7 @@ module tap_encoder (
 
   logic [8:1] raw;
   logic [8:1] taps;
-  logic       low_run;
+  logic       newest_high;
 
   // odd stages invert
   assign raw = tap_q ^ 8'b0101_0101;
@@ -20,19 +20,22 @@ module tap_encoder (
       taps[k] = (raw[k-1] & raw[k]) | (raw[k] & raw[k+1]) | (raw[k-1] & raw[k+1]);
   end
 
-  assign tap2    = taps[2];
-  assign low_run = taps[4:1] == 4'b0000;
+  assign tap2        = taps[2];
+  assign newest_high = taps[1];
 
-  // newest rising edge
-  // A low run over taps 1 to 4 means the falling edge is half a period old, so
-  // the next rising edge has entered the line ahead of tap 1 and the code is 0.
+  // newest edge of either kind
+  // Rising edges give codes 0 to 3 and falling edges 4 to 7, so the bin weights restart every
+  // half period and an untrimmed tau spreads its error over four bins, not eight. A run of four
+  // equal taps means the next edge has entered the line ahead of tap 1.
   always_comb begin
-    code = 3'd7;
-    if (low_run)
-      code = 3'd0;
+    int position;
+    position = 4;
+    for (int k = 3; k >= 1; k--)
+      if (taps[k] != taps[k+1]) position = k;
+    if (newest_high)
+      code = position >= 4 ? 3'd4 : 3'(position);
     else
-      for (int k = 7; k >= 1; k--)
-        if (taps[k] && !taps[k+1]) code = 3'(k);
+      code = position >= 4 ? 3'd0 : 3'(4 + position);
   end
 
 endmodule
