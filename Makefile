@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all rtl gates test conversion trim review-r4 review-r5 ci clean
+.PHONY: all rtl gates test conversion trim review-r1 review-r4 review-r5 tdc-fine clean
 
 all: rtl gates
 
@@ -24,11 +24,23 @@ test: rtl
 	$(PYTHON) -m pytest -q tests model
 
 conversion: all
-	$(SIGNOFF) sim signoff/period_cap.toml whole --corner tt
+	$(SIGNOFF) sim signoff/period_cap.toml whole --corner tt --samples 0 --at csense=2e-12 --out $(BUILD)/conversion
 
 trim:
 	$(SIGNOFF) sim signoff/period_cap.toml trim --corner tt
 	cp $(BUILD)/signoff/period_cap.sim.trim/spec/trim/tt/trim.inc benches/trim.inc
+
+review-r1: all
+	$(SIGNOFF) sim signoff/period_cap.toml whole --corner tt --samples 0 --at vdd=1.08,1.32 --out $(BUILD)/review_r1
+
+review-r4:
+	$(SIGNOFF) sim signoff/period_cap.toml comparator --corner ss_cold --at vdd=1.08,1.32 --out $(BUILD)/review_r4
+
+review-r5:
+	$(SIGNOFF) sim signoff/period_cap.toml tspc_hold --corner ss_hot --out $(BUILD)/review_r5
+
+tdc-fine:
+	$(SIGNOFF) sim signoff/period_cap.toml tdc --corner tt --samples 0 --at tmax=10p --out $(BUILD)/tdc_fine
 
 clean:
 	rm -rf $(BUILD)

@@ -5,7 +5,8 @@ PERIOD-CAP power during a conversion, control on transistors
 
 .param csense=2p
 .param tclk=4n
-.param tstop={40n + 1.3*2.4p*150k + 1.3*(csense + 0.5p)*150k + 120n}
+* both ramps at 0.3 V / 2 uA with 15% margin for the wcs capacitors, reset, swap and divide steps
+.param tstop={40n + 1.15*2.35p*150k + 1.15*(csense + 0.45p)*150k + 100n}
 .param vmid={vdd/2}
 
 * analog and control supplies, each through 1 ohm

@@ -41,7 +41,9 @@ xload7 load7 tap_q7 vdd 0 sg13g2_buf_1
 .meas tran stop_at_3 when v(xdut.ck_3)={vdd/2} rise=10
 .meas tran stop_skew_ps param='1e12*(max(max(stop_at_1,stop_at_2),stop_at_3)-min(min(stop_at_1,stop_at_2),stop_at_3))'
 
-* lsb_ps and dnl_lsb come from benches/tdc_post.py
+* lsb_ps and dnl_lsb come from benches/tdc_post.py. The interior bins are the seven from the rising clock
+* edge's arrival at tap 1 to its arrival at tap 8; the bin from tap 8 round to tap 1 holds the period edge,
+* shows up as a piece at each end of the sweep, and is left out.
 .control
 run
 set wr_singlescale

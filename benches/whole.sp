@@ -4,7 +4,8 @@ PERIOD-CAP whole conversion, reference then sensor
 
 .param csense=2p
 .param tclk=4n
-.param tstop={40n + 1.3*2.4p*150k + 1.3*(csense + 0.5p)*150k + 120n}
+* both ramps at 0.3 V / 2 uA with 15% margin for the wcs capacitors, reset, swap and divide steps
+.param tstop={40n + 1.15*2.35p*150k + 1.15*(csense + 0.45p)*150k + 100n}
 .param vmid={vdd/2}
 
 * supply, bias and threshold
@@ -101,6 +102,9 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 .meas tran conversion_begin when v(line_en)={vmid} rise=1
 .meas tran conversion_end when v(line_en)={vmid} fall=1
 
+* captures: dis rises on the edge that takes the reference code, line_en falls on the sensor's
+.meas tran capture_ref when v(dis)={vmid} rise=1 td=20n
+
 * codes at the end of the run
 .meas tran r0 find v(r0) at={tstop-2n}
 .meas tran r1 find v(r1) at={tstop-2n}
@@ -147,6 +151,8 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 .meas tran crossing_ref_ns param='(crossing_ref - edge_ref)/1n'
 .meas tran crossing_sen_ns param='(crossing_sen - edge_sen)/1n'
 .meas tran error_ref_lsb param='error_ref'
+.meas tran stop_to_capture_ref_ns param='(capture_ref - stop_ref)/1n'
+.meas tran stop_to_capture_sen_ns param='(conversion_end - stop_sen)/1n'
 .meas tran error_sen_lsb param='error_sen'
 
 * voltage on the ramp node 5 ns after each release

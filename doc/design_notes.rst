@@ -62,6 +62,43 @@ Noise
    loads. Meeting 80 uV at this delay needs about 25 to 30 uA a side with low-gm/Id loads, beyond
    the 30 uW budget. The figure stays open until the noise bench defines it.
 
+Fine converter
+--------------
+
+TSPC setup asymmetry
+   The first TSPC, with a minimum input stage, gave alternating bins of 280 and 720 ps at tt (DNL
+   0.56 LSB). A falling tap needs about 130 ps more setup than a rising one, because the first
+   node must rise through the PMOS stack before the clock freezes it. An input PMOS stack four
+   times the NMOS cuts the asymmetry to about 100 ps, and the PMOS starve is sized slightly slow to
+   balance the rest.
+
+Pulse loss along the line
+   With the starved node itself as the tap, the clock pulse shrank by about 60 ps a stage and
+   vanished at trim code 7, so the trim search failed. Each stage is now a starved inverter driving
+   two static inverters, and the rising and falling chains agree within 10 ps at every code.
+
+Bias ringing
+   The undecoupled bias nets rang enough to move tap 7 by 43 ps peak to peak with the stop held.
+   96 fF of cap_cmim from pbias to vdd and from nbias to vss removed it.
+
+Trim steps
+   Legs of 1, 2 and 4 units gave steps of only 2 to 4%, because the resistor current rises as the
+   diode widens and nbias falls. Legs of 2, 4 and 8 units give about 8% at the low codes, but the
+   delay is not monotonic above code 5 (503, 512, 507 and 471 ps for codes 4 to 7 at tt). The cause
+   is not found yet, and the search picks code 4.
+
+Supply term
+   At a fixed current the buffered stage is already faster at high vdd (534, 485 and 476 ps at
+   1.08, 1.2 and 1.32 V). The supply term of the first cut, sized for the unbuffered stage, makes
+   it worse (604, 503 and 466 ps at code 4). It must be derived again for the buffered stage, since
+   the delay of this stage does not go as vdd over the current. The lsb row still holds at ss_hot
+   (565.7 ps) and ff_cold (434.3 ps) with little margin.
+
+Integration step
+   At a 50 ps maximum step the line showed up to 240 ps peak-to-peak period error at tap 7 whenever
+   the stop toggled, and about 10 ps at a 10 ps step. It is integration error, and the bin widths at
+   the two steps agree within one 40 ps phase step.
+
 Control
 -------
 
@@ -100,10 +137,11 @@ Reset release
 Benches
 -------
 
-Second analysis under co-simulation
+Second analysis in batch mode
    With a run command in its control section, ngspice in batch mode started the analysis a second
-   time after the section ended, and the co-simulator, which runs once, reported mismatched port
-   counts. The whole and power benches end their control section with quit.
+   time after the section ended. Under co-simulation the second pass reported mismatched port
+   counts, and in the tdc bench its measures failed. Every bench with a control section ends it
+   with quit.
 
 Measures that depend on other measures
    A .meas window given by another measure (5 ns after a release, or the power window from reset to

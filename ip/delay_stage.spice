@@ -3,7 +3,7 @@
 * starved inverter
 * pmos starve: l=1u for output resistance and matching, a little slow against the nmos
 * because the flip-flops need about 100 ps more setup for a falling tap than for a rising one
-xmps hp pbias vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmps hp pbias vdd vdd sg13_lv_pmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u
 * nmos starve: 7 fingers of the bias unit (0.15u/1u), ratio to the nbias diode sets the stage current
 xmns hn nbias vss vss sg13_lv_nmos w=1.05u l=1u ng=7 as=0.357p ad=0.357p ps=2.78u pd=2.78u
 * minimum size, small load on the buffered input

@@ -12,13 +12,12 @@ xtdc vdd vss clk line_en cmp ib_dly trim0 trim1 trim2 tap_q0 tap_q1 tap_q2 tap_q
 
 * wire loads
 * estimated from a floorplan with the core beside the mux, about 0.1 fF/um on metal 2 and 3
+* ramp runs 200 um from the mirror over the mux to the comparator gate, sen 250 um to the pad,
+* and cmp 250 um to the stop tree root and the control
 xwire_ramp ramp vss cparasitic c=20f
-* ramp: 200 um from the mirror over the mux to the comparator gate
 xwire_sen sen vss cparasitic c=25f
-* sen: 250 um to the pad
 xwire_vth vth vss cparasitic c=10f
 xwire_cmp cmp vss cparasitic c=25f
-* cmp: 250 um to the stop tree root and the control
 xwire_clk clk vss cparasitic c=15f
 xwire_ib_cmp ib_cmp vss cparasitic c=10f
 xwire_ib_dly ib_dly vss cparasitic c=15f

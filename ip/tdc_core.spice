@@ -5,6 +5,7 @@
 .subckt tdc_core vdd vss clk line_en stop ib trim0 trim1 trim2 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7
 
 * gated clock buffer
+* nand and inverter at near-minimum size, the line input is one stage gate and its wire
 xmg1 clk_n clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmg2 clk_n line_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmg3 clk_n clk gate1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -29,6 +30,7 @@ xstage8 vdd vss s_7 s_8 pbias nbias delay_stage
 xdummy9 vdd vss s_8 s_9 pbias nbias delay_stage
 
 * stop tree
+* one root inverter into three branch inverters of three flip-flop clocks each, 2:1 for even edges
 xmr1 stop_b stop vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr2 stop_b stop vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmb1p ck_1 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -50,6 +52,7 @@ xff8 vdd vss s_8 ck_3 tap_q7 tspc_ff
 xffdummy vdd vss s_9 ck_3 q_dummy tspc_ff
 
 * wire loads
+* estimates: 3 fF for the clock input, 1.5 fF a tap, 5 fF for the trunk and 3 fF a branch of the stop tree
 xwline line vss cparasitic c=3f
 xws1 s_1 vss cparasitic c=1.5f
 xws2 s_2 vss cparasitic c=1.5f

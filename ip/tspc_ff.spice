@@ -2,7 +2,7 @@
 
 * input stage, follows d while clk is low
 * pmos stack 4x the nmos: x must rise before clk freezes it, while a rising d can still pull x low after the edge,
-* so a weaker stack samples rising and falling taps up to 160 ps apart and the bins alternate
+* so a falling tap needs more setup than a rising one (about 100 ps here, 160 ps with a minimum stack)
 xmp1 x1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmp2 x clk x1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * minimum nmos keeps the load on the tap and the crowbar current small

@@ -1,43 +1,60 @@
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
-LINE_MODEL = ROOT / "tests" / "rtl" / "line_model.sv"
-BENCHES = ["decode_sweep", "reset_test", "sequence_test"]
-
-
-def compile_design(top, sources, output):
-    missing = [str(path) for path in sources if not path.is_file()]
-    assert not missing, f"missing sources: {missing}"
-    result = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(output), *map(str, sources)],
-        capture_output=True, text=True, timeout=120,
-    )
-    log = result.stdout + result.stderr
-    # iverilog reports unsupported constructs as "sorry" and may still write a file
-    assert result.returncode == 0 and not re.search(r"\b(sorry|error)\b", log, re.I), log
-    return log
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import logic  # noqa: E402
 
 
 def test_top_compiles(tmp_path):
-    assert RTL, "no rtl/*.sv"
-    compile_design("period_cap_ctrl", RTL, tmp_path / "period_cap_ctrl.vvp")
+    assert logic.RTL, "no rtl/*.sv"
+    logic.compile_design("period_cap_ctrl", logic.RTL, tmp_path / "period_cap_ctrl.vvp")
 
 
-@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("bench", logic.BENCHES)
 def test_bench(bench, tmp_path):
-    output = tmp_path / f"{bench}.vvp"
-    compile_design(bench, [*RTL, LINE_MODEL, ROOT / "tests" / "rtl" / f"{bench}.sv"], output)
-    result = subprocess.run(["vvp", "-n", str(output)], capture_output=True, text=True,
-                            timeout=600, cwd=tmp_path)
-    log = result.stdout + result.stderr
+    log = logic.run_bench(bench, tmp_path)
     print(log)
-    summary = re.findall(rf"^{bench}: (\d+) checks, (\d+) failures, (PASS|FAIL)$", log, re.M)
-    assert result.returncode == 0, log
-    assert len(summary) == 1, f"no summary line from {bench}\n{log}"
-    checks, failures, verdict = summary[0]
-    assert int(checks) > 0 and int(failures) == 0 and verdict == "PASS", log
+    checks, failures = logic.summary(bench, log)
+    assert checks > 0 and failures == 0, log
+
+
+def test_summary_reads_counts():
+    assert logic.summary("decode_sweep", "x\ndecode_sweep: 998 checks, 3 failures, FAIL\n") == (998, 3)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "decode_sweep: 10 checks, 0 failures, PASS\ndecode_sweep: 10 checks, 0 failures, PASS\n",
+    "decode_sweep: 10 checks, 2 failures, PASS\n",
+    "decode_sweep: 0 checks, 0 failures, PASS\n",
+    "decode_sweep: ten checks, 0 failures, PASS\n",
+])
+def test_summary_rejects_missing_or_garbled(log):
+    with pytest.raises(logic.BenchError):
+        logic.summary("decode_sweep", log)
+
+
+def test_worst_decode_error_takes_largest_magnitude():
+    log = "tau 425 ps: worst error 0.74 LSB\ntau 575 ps: worst error -1.26 LSB\n"
+    assert logic.worst_decode_error(log) == pytest.approx(1.26)
+    swapped = "tau 575 ps: worst error -1.26 LSB\ntau 425 ps: worst error 0.74 LSB\n"
+    assert logic.worst_decode_error(swapped) == pytest.approx(1.26)
+    assert logic.worst_decode_error("tau 500 ps: worst error 2.50 LSB\n") == pytest.approx(2.5)
+
+
+def test_worst_decode_error_needs_lines():
+    with pytest.raises(logic.BenchError):
+        logic.worst_decode_error("tau 425 ps: worst error x LSB\n")
+
+
+def test_reset_unknowns():
+    assert logic.reset_unknowns("reset_test: 4 samples with an unknown output\n") == 4
+    with pytest.raises(logic.BenchError):
+        logic.reset_unknowns("reset_test: 47 checks, 0 failures, PASS\n")
+
+
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.compile_design("period_cap_ctrl", [tmp_path / "absent.sv"], tmp_path / "x.vvp")

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan,
+each looking for one kind of failure (ordinary operation; limits, errors and mode changes; budgets).
+A second reading of the plan and the specification followed, with no simulation. Each finding
+below was worked through by hand against the plan, and the plan carries its fix. The last column
+gives the run that covers the finding and what it showed on the first cut. Every figure comes from
+a schematic run with `signoff sim` unless the entry says otherwise, and no layout has been
+extracted yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The reference ramp started on the edge where dis and sel_sen fell together, so the sensor
+       gate's channel charge (3.5 to 7.5 fC) reached out on the reference ramp alone, 1.7 to 3.7 ns
+       on t_ref that moves by 0.5 to 1.1 ns between 1.08 and 1.32 V.
+     - high
+     - An isolate cycle (dis 1, sel_ref 1, sel_sen 0) precedes the reference ramp, so both ramps
+       start with dis falling alone.
+     - The sequence test checks the isolate cycle and that dis falls alone (54 checks, none
+       failed). Whole bench at tt, 2.0 pF, with vdd at 1.08 and 1.32 V: out 5 ns after the
+       releases reads 6.46 and 6.11 mV at 1.08 V, 5.87 and 5.54 mV at 1.32 V. The two releases
+       differ by 0.35 and 0.33 mV, which misses the 0.2 mV asked, but that difference moves by only
+       0.02 mV with supply. Most of it is the slope of the larger sensor node over the 5 ns, so the
+       check at a fixed delay needs a definition that removes the slope. Listed as open.
+   * - R2
+     - With one offset for the falling-edge count, a stop with fine code 6 or 7 read one period
+       late (7.8 LSB), and at tau = 575 ps the code boundaries left 50 ps to the synchroniser's edge.
+     - high
+     - Corrected tap 2 chooses the synchroniser, the falling-edge count loses one period for fine
+       codes 4 and up, and the encoder reads a line with no rising edge.
+     - Decode sweep in Icarus, stop phase in 0.25 ns steps over two periods, line delay 0.05 and
+       0.15 ns, tau of 425, 500 and 575 ps: 998 checks, none failed. Worst error of the bin-centre
+       time 0.74, 0.76 and 1.26 LSB. The plan's encoder left code 0 empty (2 LSB steps, 24
+       failures at each tau) and was changed (see S2). The whole bench at two sensor values either
+       side of a clock edge has not been run. The clock alignment of 0.4 ns is S1.
+   * - R3
+     - The supply allocations added to 0.14 to 0.18% of span, and the discharge switch's own
+       injection, 0.08 to 0.14%, was missing.
+     - high
+     - Budget summed with signs at the fast cap corner, a dummy switch on the complement of dis, and
+       minimum PMOS halves in the gates.
+     - Supply bench. The half-width dummy overcorrected (start offset moving by -0.25 to -0.5 ns
+       with supply), since only about 17% of the switch's charge reaches out. A 0.6 um dummy brings
+       the ratio shift at tt to 0.004% of span. The comparator delay shift at tt is -0.03 ns on the
+       reference ramp and -0.08 ns on the sensor ramp.
+   * - R4
+     - At ss, -40 C, 1.08 V the input pair's common source sits at 0.8 to 0.9 V, so a cascoded tail
+       would be in triode.
+     - medium
+     - A single PMOS tail at gm/Id of 18 or more from a local diode, the pair's well on its common
+       source.
+     - Comparator bench at ss_cold, run once outside CI at 1.08 and 1.32 V (`make review-r4`). The
+       tail keeps 0.194 V above its Vdsat (0.099 V) at 1.08 V. The delay is 5.63 and 5.32 ns, a
+       shift of 0.31 ns against the 0.1 ns budget, which is listed. At tt the shift is 0.03 ns.
+   * - R5
+     - The taps were captured about 20 ns after the comparator edge, equal to the TSPC hold target
+       set at ss_hot, although leakage is worst fast and hot.
+     - medium
+     - Capture on the first rising edge after the synchronised stop (12.3 ns at most), TSPC hold of
+       40 ns with d toggling.
+     - The sequence test checks the capture edge. The TSPC hold bench (clk high for 40 ns, d at 250
+       MHz) keeps q 0.540 V from the threshold with 7 mV of droop on the held node at ss_hot, and
+       0.540 V with 47 mV of droop at ff, 125 C, 1.08 V. The whole bench does not print the
+       stop-to-capture time yet.
+   * - R6
+     - With the trim held from tt, the threshold shift of the device that sets the supply term was
+       not budgeted, and the LSB spread reached 17.5% against 15%.
+     - high
+     - LSB budget summed at the worst corner (13.5%), trim steps of 6% in delay, trim search on the
+       extracted core.
+     - Tdc bench with the tt trim (code 4): 485.7 ps at tt, 565.7 ps at ss_hot and 434.3 ps at
+       ff_cold, inside 425 to 575 ps with little margin. The supply term has the wrong sign for the
+       buffered stage (604, 503 and 466 ps at 1.08, 1.2 and 1.32 V), and the trim is not monotonic
+       above code 5. Both are listed. The crossings ss -40 C 1.32 V and ff 125 C 1.08 V and the
+       extracted core have not been run.
+   * - R7
+     - The control's power covered only the smallest free-running set, and the TSPC first stages
+       that follow the taps were not counted, so the total reached 332 to 359 uW.
+     - medium
+     - Control budgeted from a flop list with 11 free-running flip-flops and clock gates on the rest.
+     - Power bench at tt, the control's gate netlist on transistors: 200.0 uW from the first reset
+       cycle to done, 129.9 uW of it in the control and 70.1 uW in the analog blocks, without the
+       divider, which is not built.
+   * - R8
+     - The mirror's noise was counted over one ramp, and the total reached 3.95 to 4.05 fF against
+       4 fF.
+     - medium
+     - An RC filter on the mirror's output gate, comparator noise of 80 uV rms at 125 C,
+       quantization taken at 575 ps.
+     - The filter is in the charge source (2 Mohm rhigh and 1 pF cap_cmim to vdd). The noise bench
+       is not built. A scratch .noise run of the comparator gives 215 uV rms at 125 C against the
+       80 uV budget, which is listed.
+   * - R9
+     - A vernier at a 5 ps step, a power bench with twice the logic planned, and a whole deck that
+       ended before done.
+     - medium
+     - A 40 ps phase step over about 110 edges at a 50 ps step, run length from csense, power run
+       started first.
+     - Tdc bench at tt: 106 s at a 50 ps step, 168 s at 10 ps, with bin widths agreeing within one
+       40 ps phase step. Whole bench at tt: 7 to 12 minutes a run (planned 2), with the control in
+       d_cosim. Power bench at tt: 29 minutes with reltol relaxed to 1e-3 in that deck. The full CI
+       time is in the README.
+   * - R10
+     - The model's ratio compared code for code, so two opposite code flips at the fast cap corner
+       give 7.5 fF against 7 fF.
+     - medium
+     - The model predicts crossing times and the unquantized ratio.
+     - The agreement bench and the model are not built.
+   * - S1
+     - The coarse count relies on the synchronisers' clock, the line input and the stop path agreeing
+       within 0.4 ns. A routed clock tree that puts the synchronisers' clock 1.1 ns late at the slow
+       corner, with tau = 425 ps and a stop 0.9 ns after a line edge, lets the rising-edge
+       synchroniser catch the stop one period early, 8 LSB (27 fF) low. No row sees it.
+     - high
+     - The flow bench must compare the routed synchroniser clock and cmp delays with tdc_core's line
+       and stop delays at the slow and fast corners, fail above 0.4 ns, and delay the line clock to
+       match where needed.
+     - Not built: the flow bench does not exist yet, and the rule is listed under the flow. The
+       decode sweep already runs with line delays of 0.05 and 0.15 ns.
+   * - S2
+     - The fine codes were weighted T/8 whatever tau is. At tau = 425 ps code 7 covered 3.0 to 4.0
+       ns, which puts the quantization near 3.3 fF and the noise total at 4.1 fF.
+     - medium
+     - The encoder takes the newest edge of either kind, rising edges giving codes 0 to 3 and
+       falling edges 4 to 7, so the weights restart every half period. The model must take its
+       quantization from the bin edges of the tdc bench.
+     - Decode sweep: the worst error at tau = 425 ps fell from 1.24 to 0.74 LSB (from 1.44 to 0.96
+       LSB in 0.02 ns steps, a scratch run), and the rms error about the mean from 0.40 to 0.33 LSB
+       in a scratch Python model of the encoder. Codes 0 and 4 are inferred from the other edge
+       having passed tap 4, which is exact only at 500 ps, but every such pattern lands on a
+       neighbouring code. The model's quantization is not built yet.
+
+Findings that were checked and found sound: ramp times and code ranges, the time-out at 1023
+counts, INL from the comparator's slope dependence, sensor leakage, discharge settling, comparator
+recovery, the polarity of the comparator edge, interior DNL under mismatch, delay-line power and the
+divider's 16 cycles.
