@@ -21,7 +21,7 @@ $(BUILD)/gates/period_cap_ctrl.spice: $(RTL) flow/synth.tcl flow/gates_to_spice.
 	$(PYTHON) flow/gates_to_spice.py $(BUILD)/gates/period_cap_ctrl.v $@
 
 test: rtl
-	$(PYTHON) -m pytest -q tests model
+	$(PYTHON) -m pytest -q tests
 
 conversion: all
 	$(SIGNOFF) sim signoff/period_cap.toml whole --corner tt --samples 0 --at csense=2e-12 --out $(BUILD)/conversion
@@ -40,7 +40,7 @@ review-r5:
 	$(SIGNOFF) sim signoff/period_cap.toml tspc_hold --corner ss_hot --out $(BUILD)/review_r5
 
 tdc-fine:
-	$(SIGNOFF) sim signoff/period_cap.toml tdc --corner tt --samples 0 --at tmax=10p --out $(BUILD)/tdc_fine
+	$(SIGNOFF) sim signoff/period_cap.toml tdc --corner tt --samples 0 --at tmax=5p --out $(BUILD)/tdc_fine
 
 clean:
 	rm -rf $(BUILD)

@@ -52,8 +52,10 @@ xcontrol vdd_control 0 clk rst_n start cmp tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 ta
 + ratio14 ratio15 period_cap_ctrl
 
 * An average current needs less precision than a timing edge, so this run relaxes reltol to
-* keep the 2,400 logic transistors within the CI budget.
-.option reltol=1e-3
+* keep the 2,400 logic transistors within the CI budget. With reltol alone the step collapsed at
+* 631 ns, mid sensor ramp, on the 1 ohm analog supply; a 1 Tohm shunt from every node to ground
+* (1 pA at 1 V against the 2 uA ramp) carries the run through.
+.option reltol=1e-3 rshunt=1e12
 
 .save v(analog_source) v(line_en) v(done) v(cmp) i(vanalog) i(vcontrol)
 .tran 100p {tstop}

@@ -1,7 +1,7 @@
 fine tdc, stop phase swept 40 ps a period over 120 clock periods
 
 .include trim.inc
-.param tmax=50p
+.param tmax=10p
 
 * supply, bias and controls
 vsupply supply 0 {vdd}

@@ -66,6 +66,9 @@ def bin_widths(waves):
 
     The seven bins between taps 1 and 8 are interior. The bin from tap 8 round to tap 1 of the next period holds the
     period edge and the line's residue against T, and is left out; the sweep sees it as a piece at each end.
+
+    Each bin pairs an arrival at tap k + 1 with the nearest earlier arrival at tap k, which belongs to the same clock
+    edge; a lone sample that reads against its neighbours in the sweep then adds an arrival that no bin takes.
     """
     stops, phase, period, level = stop_phases(waves)
     arrivals = []
@@ -77,7 +80,7 @@ def bin_widths(waves):
         pairs = [later - early for early in arrivals[k] for later in arrivals[k + 1] if 0 < later - early < period / 2]
         if not pairs:
             raise ValueError(f"the sweep holds no arrival at tap {k + 2} within half a period after one at tap {k + 1}")
-        widths.append(pairs[0])
+        widths.append(min(pairs))
     return np.array(widths)
 
 

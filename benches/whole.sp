@@ -84,6 +84,9 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 .save v(vdd) v(clk) v(dis) v(sel_ref) v(sel_sen) v(line_en) v(cmp) v(xdut.ramp) v(vth) v(done) v(err)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12)
+* 1 Tohm from every node to ground, 1 pA at 1 V against the 2 uA ramp: without it the operating point
+* at ss, -40 C ended with NaN on every node after gmin and source stepping
+.option rshunt=1e12
 .tran 100p {tstop}
 
 * release edges: the clock edge before each fall of dis

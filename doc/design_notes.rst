@@ -94,10 +94,63 @@ Supply term
    the delay of this stage does not go as vdd over the current. The lsb row still holds at ss_hot
    (565.7 ps) and ff_cold (434.3 ps) with little margin.
 
+   Attempt 1 (not taken): the resistor that added current at high vdd was replaced by one that takes
+   away a copy of (vdd less two diode drops) over 1.1 Mohm of rhigh, with legs of 1, 2 and 4 units.
+   The trim search at tt became monotonic (341 to 510 ps for codes 0 to 7, code 6 at 500 ps), and
+   the tdc bench at tt gave 514 and 491 ps at 1.08 and 1.2 V, but at 1.32 V the bins fell apart (80
+   to 600 ps, lsb 383 ps, DNL 0.79 LSB). At the lower stage current of that bias the ramp no longer
+   reaches the rail within a half period at high vdd, so each edge starts from a different level.
+
+   Attempt 2 (not taken): the same bias with two snap devices in each stage, driven by the buffer's
+   first inverter, that short the starve device once the ramp has crossed the threshold. The
+   supply sign was right (463, 434 and 434 ps at 1.08, 1.2 and 1.32 V, tdc bench at tt), but the
+   trim range fell to 306 to 461 ps, so no code reaches 500 ps, and the bins alternated between
+   about 360 and 600 ps (DNL 0.38 LSB at 1.2 V, against 0.15 for the first cut). The first cut's
+   bias and stage are kept; the supply term stays open.
+
+Line lost at ss, -40 C
+   At ss_cold (1.08 V, -40 C) the tdc bench sees only tap 1 toggle, and the trim search finds no
+   code at which all eight taps cross. A transient of the line at code 4 shows stage delays of
+   about 0.6 ns for a rising ramp and 0.87 ns for a falling one, against 0.5 ns at tt, so eight
+   stages no longer fit in the bench's window and the pulse is lost at some codes. Two causes add:
+   the resistor of the supply term carries most of the nbias current at tt (2.3 of 3.8 uA) and
+   little at ss_cold, since vdd less two cold diode drops leaves about 0.2 V across it; and the ramp
+   of the starved inverter is set mostly by charge sharing with the starve device's drain followed
+   by a small current through a small swing to the buffer threshold, which sits near 0.67 V rising
+   and 0.33 V falling at ss_cold, so the delay follows thresholds rather than the current.
+
+   Attempt 3 (scratch, not taken): the resistor removed and the nbias diode fed by a 3/2 copy of ib
+   alone, with legs of 1, 2 and 4 units. The stage current at ss_cold then stays within 10% of tt
+   (1.18 against 1.30 uA for the NMOS starve, operating point), yet at ss_cold the stage delays
+   stay near 0.66 and 1.06 ns at code 4 and the line is lost at code 7, and at tt the trim delay
+   still saturates near 510 ps above code 5 (trim search, 441 to 512 ps). The same bias with a
+   6 fF cap_cmim on the ramp and starve devices three times wider lost the line at tt as well,
+   because the PMOS side carries only half the NMOS current. A delay set by a defined ramp
+   capacitance and equal pull-up and pull-down currents is the next step; the first cut is kept.
+
+DNL under mismatch
+   At a 10 ps step the tdc bench reads 0.08 to 0.48 LSB over seven of the eight mismatch samples and
+   0.56 LSB in sample 7, whose bins shrink along the line from 480 to 160 ps. A scratch run of that
+   sample's line alone, crossings of every stage output on the rising clock edge, gives stage delays
+   of 398, 579, 333, 549, 314, 416, 233 and 252 ps against 402, 600, 390, 607, 379, 586, 364 and
+   556 ps without mismatch. The stages alternate between about 400 and 600 ps even without mismatch,
+   and the flip-flops' longer setup for a falling tap evens the bins out; with mismatch the stage
+   delays themselves move by up to 300 ps, far more than the few percent that the starve devices'
+   own mismatch explains, which points again at the threshold-set ramp of the stage (see the line
+   lost at ss, -40 C). It stays open with that redesign.
+
 Integration step
    At a 50 ps maximum step the line showed up to 240 ps peak-to-peak period error at tap 7 whenever
    the stop toggled, and about 10 ps at a 10 ps step. It is integration error, and the bin widths at
    the two steps agree within one 40 ps phase step.
+
+   In the first CI-style run the error showed up as lone samples: at a 50 ps step a flip-flop read
+   against both its neighbours in the sweep, up to 160 ps from its tap's crossing (tdc bench at tt),
+   and none did at 10 ps. In mismatch sample 8 such a sample at tap 6's falling crossing counted as
+   an arrival 1.2 ns before the true one, and the measurement, which took the first pair it found,
+   printed a 1520 ps bin (DNL 1.61 LSB). The measurement now pairs each arrival with the nearest
+   earlier arrival at the tap before, a test holds a lone sample to the known bins, and the bench
+   runs at a 10 ps step (`make tdc-fine` repeats it at 5 ps).
 
 Control
 -------
@@ -142,6 +195,19 @@ Second analysis in batch mode
    time after the section ended. Under co-simulation the second pass reported mismatched port
    counts, and in the tdc bench its measures failed. Every bench with a control section ends it
    with quit.
+
+Operating point at ss, -40 C
+   The whole bench's operating point at ss_cold ended with NaN on every node after gmin and source
+   stepping, while the same blocks converge there in the smaller benches. A 1 Tohm shunt from every
+   node to ground (rshunt, 1 pA at 1 V against the 2 uA ramp) lets it converge; the whole bench then
+   runs at ss_cold and prints 5.40 LSB, a miss that comes from the delay line.
+
+Step collapse in the power bench
+   With the control's 2,400 transistors and reltol relaxed to 1e-3, the power bench stopped at
+   631 ns, mid sensor ramp, with a time step of 1e-22 s on the 1 ohm analog supply node, so done
+   never rose and no power was printed. The same 1 Tohm shunt as in the whole bench carries it
+   through (210.8 uW at tt, scratch copy of the bench); a run at reltol 1e-4 and one with a 50 ps
+   maximum step were stopped unfinished.
 
 Measures that depend on other measures
    A .meas window given by another measure (5 ns after a release, or the power window from reset to

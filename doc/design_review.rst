@@ -103,10 +103,10 @@ extracted yet.
      - A vernier at a 5 ps step, a power bench with twice the logic planned, and a whole deck that
        ended before done.
      - medium
-     - A 40 ps phase step over about 110 edges at a 50 ps step, run length from csense, power run
-       started first.
+     - A 40 ps phase step over about 110 edges, run length from csense, power run started first.
      - Tdc bench at tt: 106 s at a 50 ps step, 168 s at 10 ps, with bin widths agreeing within one
-       40 ps phase step. Whole bench at tt: 7 to 12 minutes a run (planned 2), with the control in
+       40 ps phase step at tt; the bench now runs at 10 ps, since at 50 ps lone samples read
+       against the sweep and one made a 1520 ps bin in a mismatch sample (design notes). Whole bench at tt: 7 to 12 minutes a run (planned 2), with the control in
        d_cosim. Power bench at tt: 29 minutes with reltol relaxed to 1e-3 in that deck. The full CI
        time is in the README.
    * - R10

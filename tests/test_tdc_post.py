@@ -19,8 +19,11 @@ FIRST_CLOCK = 1e-9
 BUFFER = 100e-12
 
 
-def write_sweep(folder, rise, fall, stops=120):
-    """An ideal line whose stages take rise to pull their output up and fall to pull it down; stop phase steps 40 ps."""
+def write_sweep(folder, rise, fall, stops=120, lone=()):
+    """An ideal line whose stages take rise to pull their output up and fall to pull it down; stop phase steps 40 ps.
+
+    lone holds (tap index, stop index) pairs whose sample is inverted, as a flip-flop read at its switching moment.
+    """
     time = np.arange(0, 20.8e-9 + stops * (PERIOD + 40e-12) + 3e-9, STEP)
     clock = ((time - FIRST_CLOCK) % PERIOD < PERIOD / 2) & (time >= FIRST_CLOCK)
     stop_times = 20.8e-9 + np.arange(stops) * (PERIOD + 40e-12)
@@ -37,6 +40,7 @@ def write_sweep(folder, rise, fall, stops=120):
             since_rise = (start - FIRST_CLOCK - BUFFER - up[k]) % PERIOD
             since_fall = (start - FIRST_CLOCK - PERIOD / 2 - BUFFER - down[k]) % PERIOD
             level = (since_rise < since_fall) ^ (k % 2 == 0)
+            level ^= (k, int(round((start - 20.8e-9) / (PERIOD + 40e-12)))) in lone
             held = np.where(time >= start - 1e-15, level, held)
         columns.append(VDD * held)
     path = Path(folder) / "tdc_taps.txt"
@@ -63,6 +67,13 @@ def test_unequal_bins_other_order(tmp_path):
     assert widths == pytest.approx(expected, abs=1e-12)
     assert lsb == pytest.approx(491.429e-12, abs=0.5e-12)
     assert dnl == pytest.approx(0.1395, abs=1e-3)
+
+
+def test_lone_sample_is_not_an_arrival(tmp_path):
+    # tap 6 reads high at one stop 1 ns before the edge reaches it; the bins must stay as without it
+    widths, lsb, dnl = figures_of(write_sweep(tmp_path, rise=520e-12, fall=520e-12, lone={(5, 60)}))
+    assert widths == pytest.approx(np.full(7, 520e-12), abs=1e-12)
+    assert dnl == pytest.approx(0, abs=1e-6)
 
 
 def test_worst_bin_either_side():

@@ -20,25 +20,30 @@ switch alone, so that its charge injection is common to both ramps.
 
 ## Results
 
-Figures from `signoff sim` runs of the first cut, all on the schematic (no layout is drawn or
-extracted yet). The run that made each figure is named in the last column. Rows not listed here
-have no bench yet and stand in signoff/pending.
+Figures of the first cut, all on the schematic: no layout is drawn or extracted yet, and the Python
+model is not built. Run A is `signoff run signoff/period_cap.toml` on the working tree of
+2026-12-25 before the two rshunt options and the tdc bench's 10 ps step went in; run B is
+`signoff sim signoff/period_cap.toml tdc` at the 10 ps step; run C is `signoff sim ... whole
+--corner ss_cold --samples 0` with the rshunt option; run D is the power bench with its rshunt
+option, from a copy of the project that also wrote its waveforms. The CI run of `signoff run` gives
+every row at every corner, and its table is in build/signoff/period_cap/spec/table.md. Rows marked
+as missed or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| whole_typical | 2 LSB | 0.60 LSB | whole, tt, 2.0 pF, schematic |
-| whole at 1.08 / 1.32 V | 2 LSB | 0.17 / 0.68 LSB | whole, tt, `make review-r1`, schematic |
-| conversion_time (4.0 pF) | 1200 ns | 984 ns at tt | whole, tt, csense 4 pF, schematic |
-| inl | 0.2% of span | 0.025 to 0.034% | ramp, tt, ss_hot, ss_cold, ff_cold, schematic |
-| supply | 0.1% of span | 0.004% at tt | supply, tt, schematic |
-| lsb | 425 to 575 ps | 485.7 ps (tt), 565.7 ps (ss_hot), 434.3 ps (ff_cold) | tdc, tt trim (code 4), schematic |
-| dnl | 0.5 LSB | 0.153 (tt), 0.293 (ss_hot), 0.171 (ff_cold) | tdc, schematic |
-| power | 300 uW | 200.0 uW (control 129.9, analog 70.1) | power, tt, gate netlist on transistors, schematic |
-| logic_reset | 0 | 0 | logic, Icarus |
-
-The supply figure at the other corners and the inl figures were taken before the discharge dummy
-was resized (0.051 to 0.082% of span for supply then). The CI run of `signoff run` gives every row
-at every corner, and its table is in build/signoff/period_cap/spec/table.md.
+| whole_typical | 2 LSB | 0.47 LSB (tt, 2.0 pF) | A |
+| whole_corners | 2 LSB | 0.72 (ss_hot), 0.73 (ff_cold), **5.40 (ss_cold), missed** | A, C |
+| whole_mismatch (8 samples) | 2 LSB | 0.37 to 1.19 LSB | A |
+| whole at 1.08 / 1.32 V | 2 LSB | 0.17 / 0.68 LSB (tt) | `make review-r1`, an earlier run |
+| conversion_time (4.0 pF) | 1200 ns | 1016 ns (ss_hot), 1008 ns (ss_cold), 984 ns (tt) | A, C, an earlier run at tt |
+| inl | 0.2% of span | 0.025 to 0.034% over the four corners | A |
+| supply | 0.1% of span | 0.0042 (tt) to 0.041% (ss_cold) | A |
+| power | 300 uW | 210.8 uW (control 130.4, analog 80.4), tt | D |
+| lsb | 425 to 575 ps | 480 (tt), 565.7 (ss_hot), 440 (ff_cold); **line lost at ss_cold, missed** | B |
+| dnl | 0.5 LSB | 0.083 (tt), 0.293 (ss_hot), 0.091 (ff_cold); **no figure at ss_cold, missed** | B |
+| dnl_mismatch (8 samples) | 0.5 LSB | 0.08 to 0.48, **0.56 in sample 7, missed** | B |
+| logic_reset | 0 | 0 | A, Icarus |
+| noise, model_agreement, logic_bench, flow rows | | not built | signoff/pending |
 
 ## Sign-off
 
@@ -58,8 +63,9 @@ On a fresh machine, from the project's root:
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending. `make trim` repeats the trim search at tt and
-27 C and writes benches/trim.inc. `make review-r1`, `review-r4`, `review-r5` and `tdc-fine` are the
-review runs that stay outside CI.
+27 C and writes benches/trim.inc. `make review-r1`, `review-r4` and `review-r5` are the review runs
+that stay outside CI, and `make tdc-fine` repeats the tdc bench at tt at a 5 ps step against its
+10 ps one.
 
 ## Layout of the project
 
