@@ -77,19 +77,21 @@ extracted yet.
      - high
      - LSB budget summed at the worst corner (13.5%), trim steps of 6% in delay, trim search on the
        extracted core.
-     - Tdc bench with the tt trim (code 4): 485.7 ps at tt, 565.7 ps at ss_hot and 434.3 ps at
-       ff_cold, inside 425 to 575 ps with little margin. The supply term has the wrong sign for the
-       buffered stage (604, 503 and 466 ps at 1.08, 1.2 and 1.32 V), and the trim is not monotonic
-       above code 5. Both are listed. The crossings ss -40 C 1.32 V and ff 125 C 1.08 V and the
-       extracted core have not been run.
+     - Tdc bench with the tt trim (code 4), CI run at a 10 ps step: 480 ps at tt, 565.7 ps at
+       ss_hot and 440 ps at ff_cold, inside 425 to 575 ps with little margin, and the line lost at
+       ss_cold (1.08 V, -40 C), a listed miss. The supply term has the wrong sign for the buffered
+       stage (604, 503 and 466 ps at 1.08, 1.2 and 1.32 V), and the trim is not monotonic above
+       code 5; three recorded attempts at the bias (design notes) did not fix them, and both are
+       listed. The crossings ss -40 C 1.32 V and ff 125 C 1.08 V and the extracted core have not
+       been run.
    * - R7
      - The control's power covered only the smallest free-running set, and the TSPC first stages
        that follow the taps were not counted, so the total reached 332 to 359 uW.
      - medium
      - Control budgeted from a flop list with 11 free-running flip-flops and clock gates on the rest.
-     - Power bench at tt, the control's gate netlist on transistors: 200.0 uW from the first reset
-       cycle to done, 129.9 uW of it in the control and 70.1 uW in the analog blocks, without the
-       divider, which is not built.
+     - Power bench at tt, the control's gate netlist on transistors, CI run: 210.8 uW from the
+       first reset cycle to done, 130.4 uW of it in the control and 80.4 uW in the analog blocks,
+       without the divider, which is not built.
    * - R8
      - The mirror's noise was counted over one ramp, and the total reached 3.95 to 4.05 fF against
        4 fF.
@@ -107,8 +109,9 @@ extracted yet.
      - Tdc bench at tt: 106 s at a 50 ps step, 168 s at 10 ps, with bin widths agreeing within one
        40 ps phase step at tt; the bench now runs at 10 ps, since at 50 ps lone samples read
        against the sweep and one made a 1520 ps bin in a mismatch sample (design notes). Whole bench at tt: 7 to 12 minutes a run (planned 2), with the control in
-       d_cosim. Power bench at tt: 29 minutes with reltol relaxed to 1e-3 in that deck. The full CI
-       time is in the README.
+       d_cosim. Power bench at tt: 29 to 31 minutes with reltol relaxed to 1e-3 in that deck. The
+       full `.ci/run` on a clean clone of commit 9612a54 took 35 minutes on 8 cores, its sign-off
+       stage 2104 s, with the power bench the longest single run.
    * - R10
      - The model's ratio compared code for code, so two opposite code flips at the fast cap corner
        give 7.5 fF against 7 fF.

@@ -21,28 +21,25 @@ switch alone, so that its charge injection is common to both ramps.
 ## Results
 
 Figures of the first cut, all on the schematic: no layout is drawn or extracted yet, and the Python
-model is not built. Run A is `signoff run signoff/period_cap.toml` on the working tree of
-2026-12-25 before the two rshunt options and the tdc bench's 10 ps step went in; run B is
-`signoff sim signoff/period_cap.toml tdc` at the 10 ps step; run C is `signoff sim ... whole
---corner ss_cold --samples 0` with the rshunt option; run D is the power bench with its rshunt
-option, from a copy of the project that also wrote its waveforms. The CI run of `signoff run` gives
-every row at every corner, and its table is in build/signoff/period_cap/spec/table.md. Rows marked
-as missed or not built stand in signoff/pending.
+model is not built. Unless the last column says otherwise, each comes from the `.ci/run` of commit
+9612a54 on a clean clone (2026-12-25, 35 minutes in all on 8 cores, ending SIGNOFF OPEN), whose
+`signoff run` leaves the full table in build/signoff/period_cap/spec/table.md. Rows marked as
+missed or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| whole_typical | 2 LSB | 0.47 LSB (tt, 2.0 pF) | A |
-| whole_corners | 2 LSB | 0.72 (ss_hot), 0.73 (ff_cold), **5.40 (ss_cold), missed** | A, C |
-| whole_mismatch (8 samples) | 2 LSB | 0.37 to 1.19 LSB | A |
+| whole_typical | 2 LSB | 0.49 LSB (tt, 2.0 pF) | CI |
+| whole_corners | 2 LSB | 0.71 (ss_hot), 0.75 (ff_cold), **5.40 (ss_cold), missed** | CI |
+| whole_mismatch (8 samples) | 2 LSB | 0.34 to 1.20 LSB | CI |
 | whole at 1.08 / 1.32 V | 2 LSB | 0.17 / 0.68 LSB (tt) | `make review-r1`, an earlier run |
-| conversion_time (4.0 pF) | 1200 ns | 1016 ns (ss_hot), 1008 ns (ss_cold), 984 ns (tt) | A, C, an earlier run at tt |
-| inl | 0.2% of span | 0.025 to 0.034% over the four corners | A |
-| supply | 0.1% of span | 0.0042 (tt) to 0.041% (ss_cold) | A |
-| power | 300 uW | 210.8 uW (control 130.4, analog 80.4), tt | D |
-| lsb | 425 to 575 ps | 480 (tt), 565.7 (ss_hot), 440 (ff_cold); **line lost at ss_cold, missed** | B |
-| dnl | 0.5 LSB | 0.083 (tt), 0.293 (ss_hot), 0.091 (ff_cold); **no figure at ss_cold, missed** | B |
-| dnl_mismatch (8 samples) | 0.5 LSB | 0.08 to 0.48, **0.56 in sample 7, missed** | B |
-| logic_reset | 0 | 0 | A, Icarus |
+| conversion_time (4.0 pF) | 1200 ns | 1016 ns (ss_hot), 1008 ns (ss_cold) | CI |
+| inl | 0.2% of span | 0.025 to 0.034% over the four corners | CI |
+| supply | 0.1% of span | 0.0042 (tt) to 0.041% (ss_cold) | CI |
+| power | 300 uW | 210.8 uW (control 130.4, analog 80.4), tt | CI |
+| lsb | 425 to 575 ps | 480 (tt), 565.7 (ss_hot), 440 (ff_cold); **line lost at ss_cold, missed** | CI |
+| dnl | 0.5 LSB | 0.083 (tt), 0.293 (ss_hot), 0.091 (ff_cold); **no figure at ss_cold, missed** | CI |
+| dnl_mismatch (8 samples) | 0.5 LSB | 0.08 to 0.48, **0.56 in sample 7, missed** | CI |
+| logic_reset | 0 | 0 | CI, Icarus |
 | noise, model_agreement, logic_bench, flow rows | | not built | signoff/pending |
 
 ## Sign-off
