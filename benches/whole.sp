@@ -1,36 +1,11 @@
 PERIOD-CAP whole conversion, reference then sensor
 .include ../ip/period_cap_analog.spice
 .include trim.inc
+.include conversion.inc
 
-.param csense=2p
-.param tclk=4n
-* both ramps at 0.3 V / 2 uA with 15% margin for the wcs capacitors, reset, swap and divide steps
-.param tstop={40n + 1.15*2.35p*150k + 1.15*(csense + 0.45p)*150k + 100n}
-.param vmid={vdd/2}
-
-* supply, bias and threshold
+* supply
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
-iib ibias 0 2u
-rib ibias 0 20meg
-cib ibias 0 1p
-vthreshold vth_source 0 0.3
-rthreshold vth_source vth 2k
-
-* clock, 250 MHz with 100 ps edges
-vclock clk_source 0 pulse(0 {vdd} 2n 100p 100p 1.9n {tclk})
-rclock clk_source clk 50
-
-* sensor with its parasitics
-rsensor sen sen_plate 100
-csensor sen_plate 0 {csense}
-cpad sen 0 0.3p
-rleak sen 0 500meg
-
-* trim pins
-vtrim0 trim0 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 
 xdut vdd 0 ibias vth clk sen trim0 trim1 trim2 dis sel_ref sel_sen line_en cmp
 + tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7 period_cap_analog
@@ -46,12 +21,6 @@ xin_tap4 tap_logic4 tap_q4 vdd 0 sg13g2_buf_1
 xin_tap5 tap_logic5 tap_q5 vdd 0 sg13g2_buf_1
 xin_tap6 tap_logic6 tap_q6 vdd 0 sg13g2_buf_1
 xin_tap7 tap_logic7 tap_q7 vdd 0 sg13g2_buf_1
-
-* reset and start
-vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
-rreset reset_source rst_n 50
-vstart start_source 0 pwl(0 0 15n 0 15.1n {vdd} 23n {vdd} 23.1n 0)
-rstart start_source start 50
 
 * control, simulated by Icarus from the RTL
 aadc [clk_logic rst_n start cmp_logic tap_logic7 tap_logic6 tap_logic5 tap_logic4 tap_logic3 tap_logic2

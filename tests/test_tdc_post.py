@@ -36,11 +36,11 @@ def write_sweep(folder, rise, fall, stops=120, lone=()):
     columns = [time, VDD * clock, VDD * stop]
     for k in range(8):
         held = np.zeros_like(time, dtype=bool)
-        for start in stop_times:
+        for index, start in enumerate(stop_times):
             since_rise = (start - FIRST_CLOCK - BUFFER - up[k]) % PERIOD
             since_fall = (start - FIRST_CLOCK - PERIOD / 2 - BUFFER - down[k]) % PERIOD
             level = (since_rise < since_fall) ^ (k % 2 == 0)
-            level ^= (k, int(round((start - 20.8e-9) / (PERIOD + 40e-12)))) in lone
+            level ^= (k, index) in lone
             held = np.where(time >= start - 1e-15, level, held)
         columns.append(VDD * held)
     path = Path(folder) / "tdc_taps.txt"
