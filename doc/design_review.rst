@@ -110,8 +110,8 @@ extracted yet.
        40 ps phase step at tt; the bench now runs at 10 ps, since at 50 ps lone samples read
        against the sweep and one made a 1520 ps bin in a mismatch sample (design notes). Whole bench at tt: 7 to 12 minutes a run (planned 2), with the control in
        d_cosim. Power bench at tt: 29 to 31 minutes with reltol relaxed to 1e-3 in that deck. The
-       full `.ci/run` on a clean clone of commit 9612a54 took 35 minutes on 8 cores, its sign-off
-       stage 2104 s, with the power bench the longest single run.
+       full `.ci/run` on a clean clone of commit 5fd5fb7 took 35 minutes on 8 cores, its sign-off
+       stage 2055 s, with the power bench the longest single run.
    * - R10
      - The model's ratio compared code for code, so two opposite code flips at the fast cap corner
        give 7.5 fF against 7 fF.

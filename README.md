@@ -22,7 +22,7 @@ switch alone, so that its charge injection is common to both ramps.
 
 Figures of the first cut, all on the schematic: no layout is drawn or extracted yet, and the Python
 model is not built. Unless the last column says otherwise, each comes from the `.ci/run` of commit
-9612a54 on a clean clone (2026-12-25, 35 minutes in all on 8 cores, ending SIGNOFF OPEN), whose
+5fd5fb7 on a clean clone (2026-12-25, 35 minutes in all on 8 cores, ending SIGNOFF OPEN), whose
 `signoff run` leaves the full table in build/signoff/period_cap/spec/table.md. Rows marked as
 missed or not built stand in signoff/pending with their reasons.
 
