@@ -12,6 +12,7 @@ LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'pSD': (14, 0), 'NWell': (31, 0),
     'Metal1': (8, 0), 'Metal1.pin': (8, 2), 'Metal2': (10, 0), 'Metal2.pin': (10, 2),
     'Metal3': (30, 0), 'Metal3.pin': (30, 2), 'Metal4': (50, 0), 'Metal4.pin': (50, 2),
+    'Metal5': (67, 0), 'TopMetal1': (126, 0), 'MIM': (36, 0),
 }
 
 # row cell geometry (um)
@@ -26,7 +27,7 @@ RAIL_CLEAR = 0.3        # rail edge to the nearest diffusion
 NTAP_SIZE = 1.0         # NBL.a
 TIE_EDGE = 0.3
 TIE_PITCH = 10.0
-LATCHUP_REACH = 19.0
+LATCHUP_REACH = 19.0    # LU.a and LU.b, less a margin
 WIRE = 0.22             # vertical Metal1 into the channel
 TRACK = 0.2             # Metal2 track
 GRID = 0.005
@@ -79,7 +80,7 @@ class Drawing:
 class RowCell:
     """nmos along the bottom, pmos along the top, one Metal2 track a net in the channel between"""
 
-    def __init__(self, drawing, name, devices, tracks, ports, buses=(), slots=None):
+    def __init__(self, drawing, name, devices, tracks, ports, buses=(), slots=None, caps=()):
         self.drawing = drawing
         self.cell = drawing.layout.create_cell(name)
         self.ports = ports
@@ -124,7 +125,12 @@ class RowCell:
             fingers = [b.moved(dx, y) for b in drawing.boxes(pcell, 'GatPoly')]
             self.gate(kind, x, fingers, gate)
             x += activ.width() + DEVICE_GAP
-        self.width = round(x - DEVICE_GAP + RIGHT_MARGIN, 1)
+
+        # capacitors over the channel
+        cap_x = LEFT_MARGIN
+        for cap_name, w, l, top, bottom in caps:
+            cap_x = self.capacitor(cap_x, w, l, top, bottom) + DEVICE_GAP
+        self.width = round(max(x, cap_x) - DEVICE_GAP + RIGHT_MARGIN, 1)
 
         # tracks
         for net, y in self.tracks.items():
@@ -156,6 +162,43 @@ class RowCell:
         for index in range(ties):
             tx = snap(TIE_EDGE + index * (self.width - 2 * TIE_EDGE - 0.78) / (ties - 1))
             drawing.place(self.cell, drawing.pcell('ptap1', w='0.78u', l='0.78u'), tx, self.vss_y - 0.39)
+
+    def capacitor(self, x, w, l, top, bottom):
+        drawing = self.drawing
+        pcell = drawing.pcell('cmim', w=w, l=l)
+        mim = pcell.dbbox_per_layer(drawing.layer('MIM'))
+        plate = pcell.dbbox_per_layer(drawing.layer('Metal5'))
+        pad = pcell.dbbox_per_layer(drawing.layer('TopMetal1'))
+        centre_y = self.tracks.get(bottom, (self.nmos_top + self.pmos_bottom) / 2)
+        dx, dy = snap(x - plate.left), snap(centre_y - mim.center().y)
+        drawing.place(self.cell, pcell, dx, dy)
+        plate, pad = plate.moved(dx, dy), pad.moved(dx, dy)
+
+        # bottom plate, from its track or its rail
+        via_x = plate.left + 0.3
+        if bottom in self.tracks:
+            via_y = self.tracks[bottom]
+            self.stack(via_x, via_y, 'Metal2', 'Metal5')
+            self.vias[bottom].append(via_x)
+        else:
+            via_y = {'vss': self.vss_y, 'vdd': self.vdd_y}[bottom]
+            drawing.box(self.cell, 'Metal5', plate.left, via_y, plate.left + 0.6, plate.center().y)
+            self.stack(via_x, via_y, 'Metal1', 'Metal5')
+
+        # top plate, by a TopMetal1 strap to a stack beside the bottom plate
+        via_x, via_y = snap(plate.right + 0.21 + 0.31), self.tracks[top]
+        self.stack(via_x, via_y, 'Metal2', 'TopMetal1')
+        self.vias[top].append(via_x)
+        drawing.box(self.cell, 'TopMetal1', pad.left, min(pad.bottom, via_y - 0.82),
+                    via_x + 0.82, max(pad.top, via_y + 0.82))
+        return via_x + 0.82
+
+    def stack(self, x, y, bottom, top):
+        # the via stack's inner pads are below the minimum area of Metal2 to Metal4 (0.144 um2)
+        names = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5']
+        for name in names[names.index(bottom) + 1:names.index(top) if top in names else None]:
+            self.drawing.box(self.cell, name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.drawing.via(self.cell, bottom, top, x, y)
 
     def terminal(self, kind, strip, net):
         drawing = self.drawing
@@ -190,7 +233,6 @@ class RowCell:
         drawing.box(self.cell, 'Metal1', pad_x - WIRE / 2, pad_y, pad_x + WIRE / 2, y + reach)
         drawing.via(self.cell, 'Metal1', 'Metal2', pad_x, y)
         self.vias[net].append(pad_x)
-
 
 
 def tspc_ff(drawing):
@@ -407,6 +449,8 @@ def label(drawing, cell, pins):
 def main():
     out = sys.argv[1]
     name = sys.argv[2] if len(sys.argv) > 2 else 'tdc_core'
+    if not os.path.abspath(out).startswith(os.path.abspath('build') + os.sep):
+        sys.exit(f'{out}: GDS is written under build/ only')
     drawing = Drawing()
     if name == 'tdc_core':
         cell, pins, size = tdc_core(drawing)
