@@ -72,6 +72,42 @@ TSPC setup asymmetry
    times the NMOS cuts the asymmetry to about 100 ps, and the PMOS starve is sized slightly slow to
    balance the rest.
 
+   The tspc_setup bench measures both setups with the flip-flop's own loads (d from the two buffer
+   inverters of a delay stage, clk from a stop-tree branch with two more flip-flops, q into
+   sg13g2_buf_1). Setup is the d-to-clk time, crossings at vdd/2, at which q is still captured with
+   its clock-to-q delay at most 10% above the delay at a 1 ns lead. With that stack the falling d
+   needed 84 ps more than the rising d at tt and 149 ps at ss_cold. Most of the difference is set by
+   the clock edge, not by the input stage's drive. mp2 stops conducting early in the rising clock
+   edge while y starts to discharge late in it, and the gap grows with the edge's slew and the
+   thresholds at the slow corners. Widening the PMOS stack to 1.2u moved the falling setup by only
+   4 ps at tt (scratch run), because mp2's drain adds as much capacitance to x as it adds current.
+
+   The rising side is now delayed to match. mp2 is 2.5u wide, so its channel charge lifts x on the
+   rising clock edge and holds off a late rising d by a time that grows with the clock's slew at the
+   slow corners. mn1 is 0.3u long, which adds a delay that hardly changes with the corner. mp3 and
+   mn4 are at minimum width to offset part of the clock load. The d input devices are now a PMOS of
+   0.6u/0.13u (unchanged) and an NMOS of 0.15u/0.3u, and the clock input grows from 1.5 to 3.1 um of
+   gate width. Figures from `signoff sim signoff/period_cap.toml tspc_setup` at each corner, on the
+   schematic:
+
+   =========  ==============  ==============  ==============  ==============
+   Corner     Rise, ps        Fall, ps        Skew, ps        Clock-to-q, ps
+              (before/after)  (before/after)  (before/after)  rise/fall after
+   =========  ==============  ==============  ==============  ==============
+   tt         -16.9 / 65.4    67.1 / 77.2     84.0 / 11.8     91 / 128
+   ss_hot     -23.7 / 115.3   113.6 / 132.3   137.3 / 17.0    153 / 208
+   ss_cold    -20.8 / 139.8   128.6 / 154.6   149.4 / 14.8    157 / 208
+   ff_cold    -12.2 / 42.0    40.7 / 45.3     52.8 / 3.3      56 / 82
+   =========  ==============  ==============  ==============  ==============
+
+   The point at which q turns wrong moves with it. In a scratch sweep of the d edge in 10 ps steps
+   the two edges turn within 13 ps of each other at tt (71 to 91 ps before) and within 17 to 37 ps
+   at ss_hot. The tspc_hold bench still holds q_margin_v at 0.54 V at ss_hot and at ff, 125 C,
+   1.08 V, with y_droop_v rising from 7 to 67 mV and from 47 to 80 mV. The overall setup is larger
+   than before, which shifts every bin edge alike. The slow PMOS starve of the delay stage and the
+   dummy loads on the line still follow the old flip-flop, and the tdc bench has not been run with
+   the new one.
+
 Pulse loss along the line
    With the starved node itself as the tap, the clock pulse shrank by about 60 ps a stage and
    vanished at trim code 7, so the trim search failed. Each stage is now a starved inverter driving
