@@ -1,19 +1,22 @@
 .subckt delay_stage vdd vss in out pbias nbias
 
-* starved inverter
-* pmos starve: l=1u for output resistance and matching, a little slow against the nmos
-* because the flip-flops need about 100 ps more setup for a falling tap than for a rising one
-xmps hp pbias vdd vdd sg13_lv_pmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u
-* nmos starve: 7 fingers of the bias unit (0.15u/1u), ratio to the nbias diode sets the stage current
-xmns hn nbias vss vss sg13_lv_nmos w=1.05u l=1u ng=7 as=0.357p ad=0.357p ps=2.78u pd=2.78u
-* minimum size, small load on the buffered input
+* starving devices
+* two units of the bias diodes, about 12 uA at gm/id near 8
+* l=0.5u keeps their drains small: charge shared from hp or hn jumps the ramp by c(hp)/c(ramp) x vdd at each edge
+xmps hp pbias vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2 as=0.51p ad=0.255p ps=4.68u pd=1.84u
+xmns hn nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=2 as=0.17p ad=0.085p ps=2.68u pd=1.34u
+
+* switches
 xmp ramp in hp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmn ramp in hn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* ramp capacitor
+* 6 fF, about 80% of the node, so the delay goes as C x vdd / 2I
+xcramp ramp vss cap_cmim w=2u l=2u
+
 * output buffer
-* two static inverters square up the ramp, so every stage and flip-flop sees a sharp edge and a settled rail;
-* with the ramp itself on the taps the line shrank the clock pulse by about 60 ps a stage and lost it at trim code 7
-xmp1 ramp_b ramp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* first inverter trips a little above vdd/2, which evens out the larger charge step from hp
+xmp1 ramp_b ramp vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xmn1 ramp_b ramp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * drives the next stage, one flip-flop and the tap wire
 xmp2 out ramp_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -4,17 +4,15 @@
 
 .subckt tdc_core vdd vss clk line_en stop ib trim0 trim1 trim2 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7
 
-* gated clock buffer
-* nand and inverter at near-minimum size, the line input is one stage gate and its wire
-xmg1 clk_n clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmg2 clk_n line_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmg3 clk_n clk gate1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmg4 gate1 line_en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* clock buffer
+* the line and its loop run whenever the block is powered, so line_en gates only the stop tree
+xmg1 clk_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmg2 clk_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmg5 line clk_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmg6 line clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias
-xbias vdd vss ib trim0 trim1 trim2 pbias nbias delay_bias
+xbias vdd vss ib clk_n s_4 s_5 s_7 s_8 trim0 trim1 trim2 pbias nbias delay_bias
 
 * delay line
 * the first dummy is held static and only matches the row end, the last one loads s_8 like a real next stage
@@ -30,9 +28,11 @@ xstage8 vdd vss s_7 s_8 pbias nbias delay_stage
 xdummy9 vdd vss s_8 s_9 pbias nbias delay_stage
 
 * stop tree
-* one root inverter into three branch inverters of three flip-flop clocks each, 2:1 for even edges
+* a root nand, which holds the flip-flops while line_en is low, into three branch inverters of three clocks each
 xmr1 stop_b stop vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr2 stop_b stop vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmr3 stop_b line_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr2 stop_b stop root vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr4 root line_en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb1p ck_1 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb1n ck_1 stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmb2p ck_2 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -50,6 +50,17 @@ xff6 vdd vss s_6 ck_2 tap_q5 tspc_ff
 xff7 vdd vss s_7 ck_3 tap_q6 tspc_ff
 xff8 vdd vss s_8 ck_3 tap_q7 tspc_ff
 xffdummy vdd vss s_9 ck_3 q_dummy tspc_ff
+
+* tap loads
+* the phase detector samples taps 4, 5, 7 and 8, so the other taps carry the same gate load
+xmload1p vdd s_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmload1n vss s_1 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmload2p vdd s_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmload2n vss s_2 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmload3p vdd s_3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmload3n vss s_3 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmload6p vdd s_6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmload6n vss s_6 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire loads
 * estimates: 3 fF for the clock input, 1.5 fF a tap, 5 fF for the trunk and 3 fF a branch of the stop tree

@@ -69,6 +69,34 @@ def test_unequal_bins_other_order(tmp_path):
     assert dnl == pytest.approx(0.1395, abs=1e-3)
 
 
+def codes_of(path):
+    return tdc_post.code_widths(tdc_post.read_waves(path))
+
+
+def test_known_code_bins(tmp_path):
+    codes, period = codes_of(write_sweep(tmp_path, rise=560e-12, fall=440e-12))
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert codes == pytest.approx(np.array([440, 560, 440, 560, 560, 440, 560, 440]) * 1e-12, abs=1e-12)
+    assert tdc_post.code_dnl(codes, period) == pytest.approx(0.12, abs=1e-3)
+
+
+def test_code_bins_other_order(tmp_path):
+    codes, period = codes_of(write_sweep(tmp_path, rise=440e-12, fall=560e-12))
+    assert codes == pytest.approx(np.array([560, 440, 560, 440, 440, 560, 440, 560]) * 1e-12, abs=1e-12)
+
+
+def test_short_line_widens_codes_zero_and_four(tmp_path):
+    # equal stages of 440 ps leave T/2 - 3 tau = 680 ps to codes 4 and 0, which the tap bins never see
+    write_sweep(tmp_path, rise=440e-12, fall=440e-12)
+    codes, period = codes_of(tmp_path / "tdc_taps.txt")
+    assert codes == pytest.approx(np.array([680, 440, 440, 440, 680, 440, 440, 440]) * 1e-12, abs=1e-12)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "tap_dnl_lsb = 0.0000" in done.stdout
+    assert "code_dnl_lsb = 0.3600" in done.stdout
+    assert "\ndnl_lsb = 0.3600" in done.stdout
+
+
 def test_lone_sample_is_not_an_arrival(tmp_path):
     # tap 6 reads high at one stop 1 ns before the edge reaches it; the bins must stay as without it
     widths, lsb, dnl = figures_of(write_sweep(tmp_path, rise=520e-12, fall=520e-12, lone={(5, 60)}))

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Lock time, dither and phase error of the delay-locked line from the waves that benches/dll.sp writes."""
+
+import os
+import sys
+
+import numpy as np
+
+STARTS = ("fast", "slow")
+COLUMNS = ["time", "v(clk)"] + [f"v(x{start}.{node})" for start in STARTS for node in ("line", "s_8", "xbias.vctrl")]
+# locked once eight stages stay within 5 ps a stage of one period
+TOLERANCE = 40e-12
+SETTLED_CYCLES = 50
+
+
+def read_waves(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != COLUMNS:
+            raise ValueError(f"{path}: columns {header} are not {COLUMNS}")
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS):
+        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time is not increasing or a value is not a number")
+    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+
+
+def rising_crossings(time, wave, level):
+    below = wave < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def line_delays(waves, start):
+    """Delay from each rising edge at the line input to the same edge at tap 8, in s, one value a clock cycle.
+
+    The line is at rest until the clock starts, so the k-th edge at tap 8 after the first input edge is the k-th input
+    edge's own.
+    """
+    time = waves["time"]
+    level = waves["v(clk)"].max() / 2
+    if level < 0.25:
+        raise ValueError("the clock never swings")
+    inputs = rising_crossings(time, waves[f"v(x{start}.line)"], level)
+    if len(inputs) < SETTLED_CYCLES + 2:
+        raise ValueError(f"{start}: only {len(inputs)} edges at the line input")
+    outputs = rising_crossings(time, waves[f"v(x{start}.s_8)"], level)
+    outputs = outputs[outputs > inputs[0]]
+    count = min(len(inputs), len(outputs))
+    if count < SETTLED_CYCLES + 2:
+        raise ValueError(f"{start}: only {count} edges reach tap 8")
+    clocks = rising_crossings(time, waves["v(clk)"], level)
+    return outputs[:count] - inputs[:count], float(np.median(np.diff(clocks)))
+
+
+def lock_figures(delays, period):
+    """Cycles until the line stays within TOLERANCE of one period, and the dither and error over the last cycles."""
+    error = delays - period
+    outside = np.nonzero(np.abs(error) > TOLERANCE)[0]
+    if len(outside) and outside[-1] >= len(error) - SETTLED_CYCLES:
+        raise ValueError(f"not locked: eight stages take {delays[-1] * 1e9:.3f} ns at the end against a {period * 1e9:.3f} ns period")
+    cycles = int(outside[-1]) + 1 if len(outside) else 0
+    settled = error[-SETTLED_CYCLES:]
+    return cycles, float(np.ptp(settled)) / 8, float(np.mean(settled))
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
+    waves = read_waves(os.path.join(folder, "dll_waves.txt"))
+    results = {}
+    for start in STARTS:
+        delays, period = line_delays(waves, start)
+        results[start] = lock_figures(delays, period)
+        cycles, dither, error = results[start]
+        print(f"lock_cycles_{start} = {cycles}")
+        print(f"dither_{start}_ps = {dither * 1e12:.2f}")
+        print(f"phase_error_{start}_ps = {error * 1e12:.2f}")
+        print(f"vctrl_{start} = {waves[f'v(x{start}.xbias.vctrl)'][-1]:.4f}")
+    print(f"lock_cycles = {max(r[0] for r in results.values())}")
+    print(f"dither_ps = {max(r[1] for r in results.values()) * 1e12:.2f}")
+    print(f"phase_error_ps = {max(abs(r[2]) for r in results.values()) * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (ValueError, OSError, KeyError) as error:
+        print(f"dll_post: {error}", file=sys.stderr)
+        sys.exit(1)
