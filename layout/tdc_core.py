@@ -18,6 +18,7 @@ LAYERS = {
 # row cell geometry (um)
 GATE_COLUMN = 0.29      # gate contact centre, left of the device's diffusion
 DEVICE_GAP = 0.7        # diffusion to diffusion, holds the next gate contact
+CAP_GAP = 1.0           # TopMetal1 strap to the next plate's pad (TM1.b)
 LEFT_MARGIN = 2.2       # room for an ntap at the row's end
 RIGHT_MARGIN = 1.9
 TRACK_PITCH = 0.5
@@ -80,7 +81,7 @@ class Drawing:
 class RowCell:
     """nmos along the bottom, pmos along the top, one Metal2 track a net in the channel between"""
 
-    def __init__(self, drawing, name, devices, tracks, ports, buses=(), slots=None, caps=()):
+    def __init__(self, drawing, name, devices, tracks, ports, buses=(), slots=None, caps=(), only=None, pmos_height=NTAP_SIZE):
         self.drawing = drawing
         self.cell = drawing.layout.create_cell(name)
         self.ports = ports
@@ -88,21 +89,26 @@ class RowCell:
         self.spans = {}
         self.vias = {net: [] for net in tracks}
 
+        # with only given, the other devices keep their place but are not drawn
         parts = []
         for device_name, kind, w, l, ng, drain, gate, source in devices:
             pcell = drawing.pcell(kind, w=w, l=l, ng=ng)
             activ = pcell.dbbox_per_layer(drawing.layer('Activ'))
-            parts.append((kind, pcell, activ, drain, gate, source))
+            drawn = only is None or device_name in only
+            if only and drawn:
+                drain, gate, source = only[device_name]
+            parts.append((kind, pcell, activ, drain, gate, source, drawn))
 
         # rows and tracks
-        nmos_height = max(a.height() for k, p, a, *_ in parts if k == 'nmos')
-        pmos_height = max([a.height() for k, p, a, *_ in parts if k == 'pmos'] + [NTAP_SIZE])
+        nmos_height = max([a.height() for k, p, a, *_ in parts if k == 'nmos'] + [0.5])
+        pmos_height = max([a.height() for k, p, a, *_ in parts if k == 'pmos'] + [pmos_height])
         self.vss_y = RAIL_WIDTH / 2
         self.nmos_top = RAIL_WIDTH + RAIL_CLEAR + nmos_height
         for index, net in enumerate(tracks):
             self.tracks[net] = self.nmos_top + TRACK_CLEAR + index * TRACK_PITCH
         slots = slots or len(tracks)
         self.pmos_bottom = self.nmos_top + 2 * TRACK_CLEAR + (slots - 1) * TRACK_PITCH
+        self.pmos_height = pmos_height
         pmos_top = self.pmos_bottom + pmos_height
         self.vdd_y = pmos_top + RAIL_CLEAR + RAIL_WIDTH / 2
         self.height = self.vdd_y + RAIL_WIDTH / 2
@@ -110,27 +116,20 @@ class RowCell:
         # devices
         x = LEFT_MARGIN
         pmos_span = []
-        for kind, pcell, activ, drain, gate, source in parts:
-            if kind == 'nmos':
-                y = self.nmos_top - activ.top
-            else:
-                y = self.pmos_bottom - activ.bottom
-                pmos_span += [x, x + activ.width()]
-            dx = x - activ.left
-            drawing.place(self.cell, pcell, dx, y)
-            strips = [b.moved(dx, y) for b in drawing.boxes(pcell, 'Metal1')]
-            strips = [b for b in strips if b.width() < 0.3]
-            for index, strip in enumerate(strips):
-                self.terminal(kind, strip, source if index % 2 == 0 else drain)
-            fingers = [b.moved(dx, y) for b in drawing.boxes(pcell, 'GatPoly')]
-            self.gate(kind, x, fingers, gate)
+        for kind, pcell, activ, drain, gate, source, drawn in parts:
+            if drawn:
+                self.device(x, kind, pcell, activ, drain, gate, source)
+                if kind == 'pmos':
+                    pmos_span += [x, x + activ.width()]
             x += activ.width() + DEVICE_GAP
+        if only is not None:
+            self.tracks = {net: y for net, y in self.tracks.items() if self.vias[net]}
 
         # capacitors over the channel
         cap_x = LEFT_MARGIN
         for cap_name, w, l, top, bottom in caps:
-            cap_x = self.capacitor(cap_x, w, l, top, bottom) + DEVICE_GAP
-        self.width = round(max(x, cap_x) - DEVICE_GAP + RIGHT_MARGIN, 1)
+            cap_x = self.capacitor(cap_x, w, l, top, bottom) + CAP_GAP
+        self.width = round(max(x - DEVICE_GAP, cap_x - CAP_GAP) + RIGHT_MARGIN, 1)
 
         # tracks
         for net, y in self.tracks.items():
@@ -162,6 +161,21 @@ class RowCell:
         for index in range(ties):
             tx = snap(TIE_EDGE + index * (self.width - 2 * TIE_EDGE - 0.78) / (ties - 1))
             drawing.place(self.cell, drawing.pcell('ptap1', w='0.78u', l='0.78u'), tx, self.vss_y - 0.39)
+
+    def device(self, x, kind, pcell, activ, drain, gate, source):
+        drawing = self.drawing
+        if kind == 'nmos':
+            y = self.nmos_top - activ.top
+        else:
+            y = self.pmos_bottom - activ.bottom
+        dx = x - activ.left
+        drawing.place(self.cell, pcell, dx, y)
+        strips = [b.moved(dx, y) for b in drawing.boxes(pcell, 'Metal1')]
+        strips = [b for b in strips if b.width() < 0.3]
+        for index, strip in enumerate(strips):
+            self.terminal(kind, strip, source if index % 2 == 0 else drain)
+        fingers = [b.moved(dx, y) for b in drawing.boxes(pcell, 'GatPoly')]
+        self.gate(kind, x, fingers, gate)
 
     def capacitor(self, x, w, l, top, bottom):
         drawing = self.drawing
@@ -235,53 +249,73 @@ class RowCell:
         self.vias[net].append(pad_x)
 
 
-def tspc_ff(drawing):
+def tspc_ff(drawing, only=None):
+    # the input pair sits at the right end, next to the tap, to keep the d track short
     sizes = [
         # name, kind, w, l, ng, drain, gate, source
-        ('mn1', 'nmos', '0.15u', '0.13u', 1, 'x', 'd', 'vss'),
-        ('mp1', 'pmos', '0.6u', '0.13u', 1, 'x1', 'd', 'vdd'),
-        ('mp2', 'pmos', '0.6u', '0.13u', 1, 'x', 'clk', 'x1'),
         ('mn3', 'nmos', '0.3u', '0.13u', 1, 'y1', 'clk', 'vss'),
-        ('mp3', 'pmos', '0.3u', '0.13u', 1, 'y', 'clk', 'vdd'),
+        ('mp3', 'pmos', '0.15u', '0.13u', 1, 'y', 'clk', 'vdd'),
         ('mn2', 'nmos', '0.3u', '0.13u', 1, 'y', 'x', 'y1'),
         ('mn5', 'nmos', '0.3u', '0.13u', 1, 'q1', 'y', 'vss'),
         ('mp4', 'pmos', '0.3u', '0.13u', 1, 'qb', 'y', 'vdd'),
-        ('mn4', 'nmos', '0.3u', '0.13u', 1, 'qb', 'clk', 'q1'),
+        ('mn4', 'nmos', '0.15u', '0.13u', 1, 'qb', 'clk', 'q1'),
         ('mp6', 'pmos', '0.3u', '0.13u', 1, 'q', 'qb', 'vdd'),
         ('mn6', 'nmos', '0.15u', '0.13u', 1, 'q', 'qb', 'vss'),
+        # two fingers, because a well as tall as one 2.5u finger grows an nBuLay narrower than NBL.a allows
+        ('mp2', 'pmos', '2.5u', '0.13u', 2, 'x', 'clk', 'x1'),
+        ('mn1', 'nmos', '0.15u', '0.3u', 1, 'x', 'd', 'vss'),
+        ('mp1', 'pmos', '0.6u', '0.13u', 1, 'x1', 'd', 'vdd'),
     ]
-    tracks = ['d', 'x1', 'x', 'y1', 'clk', 'y', 'q1', 'qb', 'q']
-    return RowCell(drawing, 'tspc_ff', sizes, tracks, ports=['d', 'clk', 'q'])
+    tracks = ['y1', 'clk', 'y', 'q1', 'qb', 'q', 'x', 'x1', 'd']
+    name = 'tspc_ff' if only is None else 'tap_load'
+    return RowCell(drawing, name, sizes, tracks, ports=['d', 'clk', 'q'], only=only)
+
+
+def tap_load(drawing):
+    # the flip-flop's own footprint with only its input pair drawn, so the tap sees the same gates and d track
+    only = {'mn1': ('vss', 'd', 'vss'), 'mp1': ('vdd', 'd', 'vdd')}
+    return tspc_ff(drawing, only)
 
 
 def delay_stage(drawing):
     sizes = [
-        ('mns', 'nmos', '1.05u', '1u', 7, 'hn', 'nbias', 'vss'),
+        ('mns', 'nmos', '1u', '0.5u', 2, 'hn', 'nbias', 'vss'),
         ('mn', 'nmos', '0.15u', '0.13u', 1, 'ramp', 'in', 'hn'),
         ('mp', 'pmos', '0.3u', '0.13u', 1, 'ramp', 'in', 'hp'),
-        ('mps', 'pmos', '1.05u', '1u', 1, 'hp', 'pbias', 'vdd'),
+        ('mps', 'pmos', '3u', '0.5u', 2, 'hp', 'pbias', 'vdd'),
         ('mn1', 'nmos', '0.15u', '0.13u', 1, 'ramp_b', 'ramp', 'vss'),
-        ('mp1', 'pmos', '0.3u', '0.13u', 1, 'ramp_b', 'ramp', 'vdd'),
+        ('mp1', 'pmos', '0.45u', '0.13u', 1, 'ramp_b', 'ramp', 'vdd'),
         ('mn2', 'nmos', '0.3u', '0.13u', 1, 'out', 'ramp_b', 'vss'),
         ('mp2', 'pmos', '0.6u', '0.13u', 1, 'out', 'ramp_b', 'vdd'),
     ]
+    caps = [('cramp', '2u', '2u', 'ramp', 'vss')]
     tracks = ['nbias', 'hn', 'in', 'ramp', 'hp', 'ramp_b', 'out', 'pbias']
     return RowCell(drawing, 'delay_stage', sizes, tracks, ports=['in', 'out', 'pbias', 'nbias'],
-                   buses=['pbias', 'nbias'])
+                   buses=['pbias', 'nbias'], caps=caps)
 
 
-def clock_gate(drawing):
+def clock_buffer(drawing, slots, pmos_height):
     sizes = [
-        ('mg4', 'nmos', '0.3u', '0.13u', 1, 'gate1', 'line_en', 'vss'),
-        ('mg2', 'pmos', '0.3u', '0.13u', 1, 'clk_n', 'line_en', 'vdd'),
-        ('mg3', 'nmos', '0.3u', '0.13u', 1, 'clk_n', 'clk', 'gate1'),
-        ('mg1', 'pmos', '0.3u', '0.13u', 1, 'clk_n', 'clk', 'vdd'),
+        ('mg2', 'nmos', '0.3u', '0.13u', 1, 'clk_n', 'clk', 'vss'),
+        ('mg1', 'pmos', '0.6u', '0.13u', 1, 'clk_n', 'clk', 'vdd'),
         ('mg6', 'nmos', '0.3u', '0.13u', 1, 'line', 'clk_n', 'vss'),
         ('mg5', 'pmos', '0.6u', '0.13u', 1, 'line', 'clk_n', 'vdd'),
     ]
-    tracks = ['line_en', 'gate1', 'clk', 'clk_n', 'line']
-    # padded to the flip-flop's nine tracks, so that both share the row's rails
-    return RowCell(drawing, 'clock_gate', sizes, tracks, ports=['clk', 'line_en', 'line'], slots=9)
+    tracks = ['clk', 'clk_n', 'line']
+    # padded to the flip-flop's tracks, so that both share the row's rails
+    return RowCell(drawing, 'clock_buffer', sizes, tracks, ports=['clk', 'clk_n', 'line'], slots=slots,
+                   pmos_height=pmos_height)
+
+
+def stop_root(drawing):
+    sizes = [
+        ('mr4', 'nmos', '1u', '0.13u', 1, 'root', 'line_en', 'vss'),
+        ('mr3', 'pmos', '1u', '0.13u', 1, 'stop_b', 'line_en', 'vdd'),
+        ('mr2', 'nmos', '1u', '0.13u', 1, 'stop_b', 'stop', 'root'),
+        ('mr1', 'pmos', '1u', '0.13u', 1, 'stop_b', 'stop', 'vdd'),
+    ]
+    tracks = ['line_en', 'root', 'stop', 'stop_b']
+    return RowCell(drawing, 'stop_root', sizes, tracks, ports=['stop', 'line_en', 'stop_b'])
 
 
 def stop_inverter(drawing):
@@ -290,6 +324,122 @@ def stop_inverter(drawing):
         ('mp', 'pmos', '1u', '0.13u', 1, 'out', 'in', 'vdd'),
     ]
     return RowCell(drawing, 'stop_inverter', sizes, ['in', 'out'], ports=['in', 'out'])
+
+
+def bias_sample(drawing):
+    sizes = [
+        ('mc2', 'nmos', '0.15u', '0.13u', 1, 'clk_trim', 'clk_n', 'vss'),
+        ('mc1', 'pmos', '0.3u', '0.13u', 1, 'clk_trim', 'clk_n', 'vdd'),
+        ('mtrim0', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim0', 'trim_cap0'),
+        ('mtrim1', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim1', 'trim_cap1'),
+        ('mtrim2', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim2', 'trim_cap2'),
+        ('mc4', 'nmos', '0.3u', '0.13u', 1, 'sample_n', 'clk_trim', 'vss'),
+        ('mc3', 'pmos', '0.6u', '0.13u', 1, 'sample_n', 'clk_trim', 'vdd'),
+        ('mc6', 'nmos', '0.6u', '0.13u', 1, 'sample', 'sample_n', 'vss'),
+        ('mc5', 'pmos', '1.2u', '0.13u', 1, 'sample', 'sample_n', 'vdd'),
+    ]
+    caps = [
+        ('ctrim0', '1.15u', '1.15u', 'trim_cap0', 'vss'),
+        ('ctrim1', '1.63u', '1.63u', 'trim_cap1', 'vss'),
+        ('ctrim2', '2.3u', '2.3u', 'trim_cap2', 'vss'),
+    ]
+    tracks = ['clk_n', 'trim0', 'trim1', 'trim2', 'trim_cap0', 'trim_cap1', 'trim_cap2', 'clk_trim',
+              'sample_n', 'sample']
+    ports = ['clk_n', 'trim0', 'trim1', 'trim2', 'sample']
+    return RowCell(drawing, 'bias_sample', sizes, tracks, ports=ports, buses=ports, caps=caps)
+
+
+def bias_limit(drawing):
+    sizes = [('mlimit', 'pmos', '12u', '1u', 24, 'lim', 'ib', 'vdd')]
+    return RowCell(drawing, 'bias_limit', sizes, ['ib', 'lim'], ports=['ib', 'lim'], buses=['ib', 'lim'])
+
+
+def bias_mirror(drawing):
+    sizes = [
+        ('mib', 'pmos', '2u', '1u', 4, 'ib', 'ib', 'vdd'),
+        ('mfloor', 'pmos', '4u', '1u', 8, 'nbias', 'ib', 'vdd'),
+        ('mvar', 'pmos', '1u', '2u', 1, 'nbias', 'vctrl', 'lim'),
+        ('mnd', 'nmos', '0.5u', '0.5u', 1, 'nbias', 'nbias', 'vss'),
+        ('mnp', 'nmos', '0.5u', '0.5u', 1, 'pbias', 'nbias', 'vss'),
+        ('mpd', 'pmos', '1.5u', '0.5u', 1, 'pbias', 'pbias', 'vdd'),
+    ]
+    ports = ['ib', 'lim', 'vctrl', 'nbias', 'pbias']
+    return RowCell(drawing, 'bias_mirror', sizes, ports, ports=ports, buses=ports)
+
+
+def bias_pump(drawing):
+    sizes = [
+        ('mup_src', 'pmos', '0.5u', '1u', 1, 'up_src', 'ib', 'vdd'),
+        ('mup_sw', 'pmos', '0.3u', '0.13u', 1, 'vctrl', 'slow_n', 'up_src'),
+        ('mdn_sw', 'nmos', '0.15u', '0.13u', 1, 'vctrl', 'slow_n', 'dn_src'),
+        ('mdn_src', 'nmos', '0.5u', '1u', 1, 'dn_src', 'nsink', 'vss'),
+        ('mfup_src', 'pmos', '2u', '1u', 4, 'fup_src', 'ib', 'vdd'),
+        ('mfup_sw', 'pmos', '0.3u', '0.13u', 1, 'vctrl', 'far_up_n', 'fup_src'),
+        ('mfdn_sw', 'nmos', '0.15u', '0.13u', 1, 'vctrl', 'far_down', 'fdn_src'),
+        ('mfdn_src', 'nmos', '2u', '1u', 4, 'fdn_src', 'nsink', 'vss'),
+        ('msink_src', 'pmos', '0.5u', '1u', 1, 'nsink', 'ib', 'vdd'),
+        ('msink', 'nmos', '0.5u', '1u', 1, 'nsink', 'nsink', 'vss'),
+    ]
+    tracks = ['dn_src', 'fdn_src', 'nsink', 'far_down', 'vctrl', 'slow_n', 'far_up_n', 'up_src', 'fup_src', 'ib']
+    ports = ['ib', 'vctrl', 'slow_n', 'far_up_n', 'far_down']
+    return RowCell(drawing, 'bias_pump', sizes, tracks, ports=ports, buses=ports)
+
+
+def bias_detector(drawing):
+    sizes = [
+        ('mi4n', 'nmos', '0.15u', '0.13u', 1, 'q4_n', 'q4', 'vss'),
+        ('mi4p', 'pmos', '0.3u', '0.13u', 1, 'q4_n', 'q4', 'vdd'),
+        ('mn1n', 'nmos', '0.15u', '0.13u', 1, 'near', 'q5', 'vss'),
+        ('mn1p', 'pmos', '0.6u', '0.13u', 1, 'near', 'q5', 'nr1'),
+        ('mn2n', 'nmos', '0.15u', '0.13u', 1, 'near', 'q7', 'vss'),
+        ('mn2p', 'pmos', '0.6u', '0.13u', 1, 'nr1', 'q7', 'vdd'),
+        ('mfarn', 'nmos', '0.15u', '0.13u', 1, 'far', 'near', 'vss'),
+        ('mfarp', 'pmos', '0.3u', '0.13u', 1, 'far', 'near', 'vdd'),
+        ('ma1', 'nmos', '0.3u', '0.13u', 1, 'slow_n', 'near', 'ma1'),
+        ('ma5', 'pmos', '0.6u', '0.13u', 1, 'mp1', 'near', 'vdd'),
+        ('ma2', 'nmos', '0.3u', '0.13u', 1, 'ma1', 'q8', 'vss'),
+        ('ma6', 'pmos', '0.6u', '0.13u', 1, 'mp1', 'q8', 'vdd'),
+        ('ma3', 'nmos', '0.3u', '0.13u', 1, 'slow_n', 'far', 'ma3'),
+        ('ma7', 'pmos', '0.6u', '0.13u', 1, 'slow_n', 'far', 'mp1'),
+        ('ma4', 'nmos', '0.3u', '0.13u', 1, 'ma3', 'q4_n', 'vss'),
+        ('ma8', 'pmos', '0.6u', '0.13u', 1, 'slow_n', 'q4_n', 'mp1'),
+    ]
+    tracks = ['ma1', 'ma3', 'q4', 'q5', 'q7', 'q8', 'near', 'far', 'q4_n', 'slow_n', 'nr1', 'mp1']
+    ports = ['q4', 'q5', 'q7', 'q8', 'near', 'far', 'q4_n', 'slow_n']
+    return RowCell(drawing, 'bias_detector', sizes, tracks, ports=ports, buses=ports)
+
+
+def bias_steer(drawing):
+    sizes = [
+        ('mf3', 'nmos', '0.3u', '0.13u', 1, 'far_up_n', 'far', 'mf3'),
+        ('mf1', 'pmos', '0.3u', '0.13u', 1, 'far_up_n', 'far', 'vdd'),
+        ('mf4', 'nmos', '0.3u', '0.13u', 1, 'mf3', 'q4_n', 'vss'),
+        ('mf2', 'pmos', '0.3u', '0.13u', 1, 'far_up_n', 'q4_n', 'vdd'),
+        ('mf5', 'nmos', '0.15u', '0.13u', 1, 'far_down', 'near', 'vss'),
+        ('mf7', 'pmos', '0.6u', '0.13u', 1, 'far_down', 'near', 'mf7'),
+        ('mf6', 'nmos', '0.15u', '0.13u', 1, 'far_down', 'q4_n', 'vss'),
+        ('mf8', 'pmos', '0.6u', '0.13u', 1, 'mf7', 'q4_n', 'vdd'),
+    ]
+    tracks = ['mf3', 'far', 'q4_n', 'near', 'far_up_n', 'far_down', 'mf7']
+    ports = ['far', 'q4_n', 'near', 'far_up_n', 'far_down']
+    return RowCell(drawing, 'bias_steer', sizes, tracks, ports=ports, buses=ports)
+
+
+def plate_cap(drawing, name, size):
+    """a cap_cmim with its top plate on a Metal4 pad to the left and its bottom plate on one to the right"""
+    cell = drawing.layout.create_cell(name)
+    pcell = drawing.pcell('cmim', w=size, l=size)
+    drawing.place(cell, pcell, 0, 0)
+    mim = pcell.dbbox_per_layer(drawing.layer('MIM'))
+    pad = pcell.dbbox_per_layer(drawing.layer('TopMetal1'))
+    middle = snap(mim.center().y)
+    top_x, bottom_x = -1.25, snap(mim.right + 0.3)
+    drawing.box(cell, 'TopMetal1', top_x - 0.82, middle - 0.82, pad.left + 1.0, middle + 0.82)
+    drawing.via(cell, 'Metal4', 'TopMetal1', top_x, middle)
+    drawing.via(cell, 'Metal4', 'Metal5', bottom_x, middle)
+    for x in (top_x, bottom_x):
+        drawing.box(cell, 'Metal4', x - 0.2, middle - 0.2, x + 0.2, middle + 0.2)
+    return cell, (top_x, middle), (bottom_x, middle), (mim.left - 2.1, mim.right + 0.6, mim.top + 0.6)
 
 
 def fan_out(drawing, cell, x, spread, levels, source_y, sink_y):
@@ -314,87 +464,125 @@ def fan_out(drawing, cell, x, spread, levels, source_y, sink_y):
     drawing.vwire(cell, 'Metal3', x, high, sink_y)
 
 
+class Spines:
+    """Metal3 verticals in a channel, one a net, reached by Metal2 or Metal4 stubs"""
+
+    def __init__(self, drawing, cell, x, nets, pitch=0.7):
+        self.drawing = drawing
+        self.cell = cell
+        self.x = {net: snap(x + index * pitch) for index, net in enumerate(nets)}
+        self.ys = {net: [] for net in nets}
+        self.right = x + len(nets) * pitch
+
+    def reach(self, net, x, y, layer='Metal2'):
+        spine = self.x[net]
+        self.drawing.hwire(self.cell, layer, min(x, spine), max(x, spine), y, TRACK if layer == 'Metal2' else 0.3)
+        below = 'Metal2' if layer == 'Metal2' else 'Metal3'
+        self.drawing.via(self.cell, below, 'Metal4' if layer == 'Metal4' else 'Metal3', spine, y)
+        self.ys[net].append(y)
+
+    def finish(self):
+        for net, ys in self.ys.items():
+            if not ys:
+                raise ValueError(f'spine {net} reaches nothing')
+            self.drawing.vwire(self.cell, 'Metal3', self.x[net], min(ys) - 0.1, max(ys) + 0.1)
+
+
 def tdc_core(drawing):
     stage = delay_stage(drawing)
     flop = tspc_ff(drawing)
-    gate = clock_gate(drawing)
+    load = tap_load(drawing)
+    buffer = clock_buffer(drawing, len(flop.tracks), flop.pmos_height)
+    root = stop_root(drawing)
     inverter = stop_inverter(drawing)
     top = drawing.layout.create_cell('tdc_core')
     pins = {}
 
     # floorplan
     cell_gap = 1.5          # keeps the ntaps' nBuLay of neighbours apart (NBL.b)
-    pitch = stage.width + cell_gap
+    pitch = max(stage.width, flop.width) + cell_gap
     strap_vss, strap_vdd, strap_width = 1.5, 4.5, 2.0
-    line_x = 8.0
+    line_x = 9.0
     stages = [line_x + index * pitch for index in range(10)]
     column = [x + stage.width + cell_gap / 2 for x in stages]
+    flops = [x - cell_gap / 2 - flop.width for x in column]
     pin_y = 0.0
     root_y = 2.0
-    tree_low = root_y + inverter.height + 1.0
+    tree_low = root_y + root.height + 1.0
     tree_levels = [tree_low, tree_low + 1.0, tree_low + 2.0]
     branch_y = tree_low + 3.0
     flop_low = branch_y + inverter.height + 1.0
     flop_levels = [flop_low, flop_low + 1.0, flop_low + 2.0]
     flop_y = flop_low + 3.0
     stage_y = flop_y + flop.height + 2.0
-    # delay_bias is not drawn yet: its 60 x 60 um stand to the right of the line's end
-    bias_x = column[9] + 4.0
-    bias_size = 60.0
+    detector_y = stage_y + stage.height + 2.0
+    level_y = detector_y + flop.height + 1.0
+    levels = {net: level_y + index * 0.7 for index, net in enumerate(('clk_n', 'sample', 'q4', 'q5', 'q7', 'q8'))}
+    band_vss = level_y + 6 * 0.7 + 1.5
+    band_vdd = band_vss + 3.0
+    bias_x = column[9] + 2.5
+    if flops[1] - 0.5 < stages[0] + buffer.width:
+        raise ValueError('the clock buffer does not fit under the first dummy stage')
 
     # delay line
     for x in stages:
         drawing.place(top, stage.cell, x, stage_y)
-    for net in ('pbias', 'nbias'):
-        drawing.hwire(top, 'Metal2', stages[0], bias_x, stage_y + stage.tracks[net], TRACK)
     dummy_in = stages[0] + 0.8
     drawing.hwire(top, 'Metal2', dummy_in - 0.145, stages[0] + stage.spans['in'][0],
                   stage_y + stage.tracks['in'], TRACK)
     drawing.vwire(top, 'Metal1', dummy_in, stage_y + stage.vss_y, stage_y + stage.tracks['in'] + 0.105, WIRE)
     drawing.via(top, 'Metal1', 'Metal2', dummy_in, stage_y + stage.tracks['in'])
+    for left, right in zip(stages, stages[1:]):
+        for net in ('pbias', 'nbias'):
+            drawing.hwire(top, 'Metal2', left + stage.width - 0.1, right + 0.1, stage_y + stage.tracks[net], TRACK)
 
-    # flip-flops under their taps, the last one the dummy on s_9
-    flops = stages[1:]
-    for x in flops:
+    # flip-flops under the taps, the last one the dummy on s_9, the clock buffer under the first dummy stage
+    for x in flops[1:]:
         drawing.place(top, flop.cell, x, flop_y)
-    gate_x = stages[0]
-    drawing.place(top, gate.cell, gate_x, flop_y)
+    buffer_x = stages[0]
+    drawing.place(top, buffer.cell, buffer_x, flop_y)
 
-    # taps: each column joins a stage output, the next stage input and its flip-flop
+    # phase detector flip-flops and their matching loads over the taps
+    detectors = {4: 'q4', 5: 'q5', 7: 'q7', 8: 'q8'}
+    for index in range(1, 9):
+        drawing.place(top, (flop if index in detectors else load).cell, flops[index], detector_y)
+
+    # taps: each column joins a stage output, the next stage input and the flip-flops above and below
     for index, x in enumerate(column):
         out_y = stage_y + stage.tracks['out']
+        in_y = stage_y + stage.tracks['in']
         if index == 0:
-            source_y = flop_y + gate.tracks['line']
-            drawing.hwire(top, 'Metal2', gate_x + gate.spans['line'][1], x, source_y, TRACK)
+            source_y = flop_y + buffer.tracks['line']
+            drawing.hwire(top, 'Metal2', buffer_x + buffer.spans['line'][1], x, source_y, TRACK)
             drawing.via(top, 'Metal2', 'Metal3', x, source_y)
-            drawing.vwire(top, 'Metal3', x, source_y, stage_y + stage.tracks['in'])
+            drawing.vwire(top, 'Metal3', x, source_y, in_y)
         else:
             drawing.hwire(top, 'Metal2', stages[index] + stage.spans['out'][1], x, out_y, TRACK)
             drawing.via(top, 'Metal2', 'Metal3', x, out_y)
-            d_y = flop_y + flop.tracks['d']
-            drawing.hwire(top, 'Metal2', flops[index - 1] + flop.spans['d'][1], x, d_y, TRACK)
-            drawing.via(top, 'Metal2', 'Metal3', x, d_y)
-            drawing.vwire(top, 'Metal3', x, d_y, out_y)
+            ends = [flop_y + flop.tracks['d']]
+            if index < 9:
+                ends.append(detector_y + flop.tracks['d'])
+            for d_y in ends:
+                drawing.hwire(top, 'Metal2', flops[index] + flop.spans['d'][1] - 0.2, x, d_y, TRACK)
+                drawing.via(top, 'Metal2', 'Metal3', x, d_y)
+            drawing.vwire(top, 'Metal3', x, ends[0], max(ends + [out_y]))
         if index < 9:
-            in_y = stage_y + stage.tracks['in']
             drawing.hwire(top, 'Metal2', x, stages[index + 1] + stage.spans['in'][0], in_y, TRACK)
             drawing.via(top, 'Metal2', 'Metal3', x, in_y)
 
-    # outputs, the dummy's q is left open
-    for index, x in enumerate(flops[:8]):
-        q_y = flop_y + flop.tracks['q']
-        q_x = x + flop.width + 1.0
-        drawing.hwire(top, 'Metal2', x + flop.spans['q'][1], q_x, q_y, TRACK)
-        drawing.via(top, 'Metal2', 'Metal3', q_x, q_y)
-        drawing.vwire(top, 'Metal3', q_x, pin_y, q_y)
-        pins[f'tap_q{index}'] = ('Metal3', q_x, pin_y + 0.5)
+    # outputs, labelled on the q track, the dummy's q is left open
+    q_x = snap(sum(flop.spans['q']) / 2)
+    for index in range(1, 9):
+        x, y = flops[index] + q_x, flop_y + flop.tracks['q']
+        drawing.hwire(top, 'Metal2', x - 0.3, x + 0.3, y, TRACK)
+        pins[f'tap_q{index - 1}'] = ('Metal2', x, y)
 
     # stop tree, balanced by wire length at both levels
     clock_x = snap(sum(flop.spans['clk']) / 2)
     in_x = snap(sum(inverter.spans['in']) / 2)
     out_x = snap(sum(inverter.spans['out']) / 2)
     branch_in = []
-    for middle in (1, 4, 7):
+    for middle in (2, 5, 8):
         x = flops[middle] + clock_x
         drawing.place(top, inverter.cell, x - out_x, branch_y)
         branch_in.append(x - out_x + in_x)
@@ -402,48 +590,124 @@ def tdc_core(drawing):
         fan_out(drawing, top, x, pitch, flop_levels, branch_y + inverter.tracks['out'], flop_y + flop.tracks['clk'])
         for end in (x - pitch, x, x + pitch):
             drawing.via(top, 'Metal2', 'Metal3', end, flop_y + flop.tracks['clk'])
-    root_x = branch_in[1] - out_x
-    drawing.place(top, inverter.cell, root_x, root_y)
-    drawing.via(top, 'Metal2', 'Metal3', branch_in[1], root_y + inverter.tracks['out'])
-    fan_out(drawing, top, branch_in[1], 3 * pitch, tree_levels, root_y + inverter.tracks['out'],
+    root_out = snap(sum(root.spans['stop_b']) / 2)
+    root_x = branch_in[1] - root_out
+    drawing.place(top, root.cell, root_x, root_y)
+    drawing.via(top, 'Metal2', 'Metal3', branch_in[1], root_y + root.tracks['stop_b'])
+    fan_out(drawing, top, branch_in[1], 3 * pitch, tree_levels, root_y + root.tracks['stop_b'],
             branch_y + inverter.tracks['in'])
     for x in branch_in:
         drawing.via(top, 'Metal2', 'Metal3', x, branch_y + inverter.tracks['in'])
-    stop_x = root_x + in_x
-    drawing.via(top, 'Metal2', 'Metal3', stop_x, root_y + inverter.tracks['in'])
-    drawing.vwire(top, 'Metal3', stop_x, pin_y, root_y + inverter.tracks['in'])
-    pins['stop'] = ('Metal3', stop_x, pin_y + 0.5)
-
-    # clock gate inputs from the left edge
-    for net in ('clk', 'line_en'):
-        y = flop_y + gate.tracks[net]
-        drawing.hwire(top, 'Metal2', 0, gate_x + gate.spans[net][0] + 0.2, y, TRACK)
-        pins[net] = ('Metal2', 0.3, y)
-
-    # supply: row rails on Metal1, two straps on Metal3 at the left edge
-    right = bias_x - 1.0
-    rails = [(stage_y, stage), (flop_y, flop), (branch_y, inverter), (root_y, inverter)]
-    for y, row in rails:
-        for rail_y, strap in ((row.vss_y, strap_vss), (row.vdd_y, strap_vdd)):
-            drawing.hwire(top, 'Metal1', strap_vss - strap_width / 2, right, y + rail_y, RAIL_WIDTH)
-            drawing.via(top, 'Metal1', 'Metal3', strap, y + rail_y, columns=3, rows=2)
-    top_y = stage_y + stage.height
-    for net, strap in (('vss', strap_vss), ('vdd', strap_vdd)):
-        drawing.vwire(top, 'Metal3', strap, root_y, top_y, strap_width)
-        pins[net] = ('Metal3', strap, top_y - 1.0)
-
-    # bias pins at the placeholder's lower edge
-    for index, net in enumerate(('ib', 'trim0', 'trim1', 'trim2')):
-        x = bias_x + 5.0 + 3.0 * index
-        drawing.vwire(top, 'Metal3', x, pin_y, pin_y + 2.0)
+    for net, side in (('stop', 1), ('line_en', -1)):
+        x = root_x + root_out + side * 1.2
+        y = root_y + root.tracks[net]
+        low, high = sorted((x, root_x + root.spans[net][0 if side < 0 else 1] - 0.2 * side))
+        drawing.hwire(top, 'Metal2', low, high, y, TRACK)
+        drawing.via(top, 'Metal2', 'Metal3', x, y)
+        drawing.vwire(top, 'Metal3', x, pin_y, y)
         pins[net] = ('Metal3', x, pin_y + 0.5)
 
-    return top, pins, (bias_x + bias_size, max(top_y, bias_size))
+    # clock input from the left edge, clk_n up the left side to its level over the detector row
+    drawing.hwire(top, 'Metal2', 0, buffer_x + buffer.spans['clk'][0] + 0.2, flop_y + buffer.tracks['clk'], TRACK)
+    pins['clk'] = ('Metal2', 0.3, flop_y + buffer.tracks['clk'])
+    clock_up = line_x - 1.2
+    y = flop_y + buffer.tracks['clk_n']
+    drawing.hwire(top, 'Metal2', clock_up, buffer_x + buffer.spans['clk_n'][0] + 0.2, y, TRACK)
+    drawing.via(top, 'Metal2', 'Metal3', clock_up, y)
+    drawing.vwire(top, 'Metal3', clock_up, y, levels['clk_n'])
+    drawing.via(top, 'Metal3', 'Metal4', clock_up, levels['clk_n'])
+
+    # sampling clock down to the detector flip-flops, their outputs up to the levels
+    detector_q = snap(flop.spans['q'][1] - 0.3)
+    if abs(detector_q - clock_x) < 0.7:
+        raise ValueError('detector clock and output drops collide')
+    for index, net in detectors.items():
+        for x, track, level in ((flops[index] + clock_x, 'clk', 'sample'), (flops[index] + detector_q, 'q', net)):
+            y = detector_y + flop.tracks[track]
+            drawing.via(top, 'Metal2', 'Metal3', x, y)
+            drawing.vwire(top, 'Metal3', x, y, levels[level])
+            drawing.via(top, 'Metal3', 'Metal4', x, levels[level])
+    first = {'clk_n': clock_up, 'sample': flops[4] + clock_x}
+    first.update({net: flops[index] + detector_q for index, net in detectors.items()})
+
+    # delay_bias: cells stacked at the line's end, their nets on Metal3 spines between line and cells
+    spine_nets = ['nbias', 'pbias', 'clk_n', 'sample', 'q4', 'q5', 'q7', 'q8', 'trim0', 'trim1', 'trim2', 'ib',
+                  'lim', 'vctrl', 'slow_n', 'far_up_n', 'far_down', 'near', 'far', 'q4_n']
+    spines = Spines(drawing, top, bias_x, spine_nets)
+    cells_x = snap(spines.right + 1.0)
+    # the sampling clock cell goes on top, clear of the capacitors' Metal4 wires, which would short to its stacks
+    stack = [bias_limit(drawing), bias_mirror(drawing), bias_pump(drawing), bias_detector(drawing),
+             bias_steer(drawing), bias_sample(drawing)]
+    y = root_y
+    placed = []
+    for row in stack:
+        drawing.place(top, row.cell, cells_x, y)
+        placed.append((row, y))
+        for net in row.ports:
+            spines.reach(net, cells_x + 0.2, y + row.tracks[net])
+        y += row.height + 2.0
+    bias_top = y - 2.0
+    for net in ('pbias', 'nbias'):
+        spines.reach(net, stages[9] + stage.width - 0.1, stage_y + stage.tracks[net])
+    for net, level in levels.items():
+        spines.reach(net, first[net], level, 'Metal4')
+    for net in ('ib', 'trim0', 'trim1', 'trim2'):
+        spines.ys[net].append(pin_y + 0.1)
+        pins[net] = ('Metal3', spines.x[net], pin_y + 0.5)
+
+    # capacitors right of the cells, each top plate by Metal4 to its spine, the bottom plate to the right straps
+    caps_x = cells_x + max(row.width for row in stack) + 3.0
+    cap_y = root_y
+    straps_x = caps_x
+    bottoms = []
+    for name, size, net, supply in (('cnbias', '8u', 'nbias', 'vss'), ('cpbias', '8u', 'pbias', 'vdd'),
+                                    ('cloop', '26u', 'vctrl', 'vss')):
+        cap, top_pad, bottom_pad, (left, right, height) = plate_cap(drawing, name, size)
+        x = caps_x - left
+        drawing.place(top, cap, x, cap_y + 0.6)
+        spines.reach(net, x + top_pad[0], cap_y + 0.6 + top_pad[1], 'Metal4')
+        bottoms.append((supply, x + bottom_pad[0], cap_y + 0.6 + bottom_pad[1]))
+        straps_x = max(straps_x, x + right)
+        cap_y += 0.6 + height + 1.5
+    spines.finish()
+
+    # supply: row rails on Metal1 to Metal3 straps at both ends, joined by Metal4 bands over the top
+    right_vss, right_vdd = straps_x + 2.0, straps_x + 5.0
+    left_rows = [(stage_y, stage), (flop_y, flop), (branch_y, inverter), (root_y, root), (detector_y, flop)]
+    for y, row in left_rows:
+        for rail_y, strap in ((row.vss_y, strap_vss), (row.vdd_y, strap_vdd)):
+            drawing.hwire(top, 'Metal1', strap_vss - strap_width / 2, bias_x - 1.0, y + rail_y, RAIL_WIDTH)
+            drawing.via(top, 'Metal1', 'Metal3', strap, y + rail_y, columns=3, rows=2)
+    for row, y in placed:
+        for rail_y, strap in ((row.vss_y, right_vss), (row.vdd_y, right_vdd)):
+            drawing.hwire(top, 'Metal1', cells_x, right_vdd + strap_width / 2, y + rail_y, RAIL_WIDTH)
+            drawing.via(top, 'Metal1', 'Metal3', strap, y + rail_y, columns=3, rows=2)
+    for supply, x, y in bottoms:
+        strap = right_vss if supply == 'vss' else right_vdd
+        drawing.hwire(top, 'Metal4', x, strap, y)
+        drawing.via(top, 'Metal3', 'Metal4', strap, y)
+    top_y = band_vdd + 1.0
+    for net, band, left, right in (('vss', band_vss, strap_vss, right_vss), ('vdd', band_vdd, strap_vdd, right_vdd)):
+        drawing.hwire(top, 'Metal4', left - strap_width / 2, right + strap_width / 2, band, strap_width)
+        for x in (left, right):
+            drawing.via(top, 'Metal3', 'Metal4', x, band, columns=3, rows=3)
+        drawing.vwire(top, 'Metal3', left, root_y, band + strap_width / 2, strap_width)
+        drawing.vwire(top, 'Metal3', right, root_y, band + strap_width / 2, strap_width)
+        pins[net] = ('Metal3', left, band - 2.0)
+
+    return top, pins, (right_vdd + strap_width / 2, max(top_y, bias_top, cap_y))
 
 
 def label(drawing, cell, pins):
     for net, (name, x, y) in pins.items():
         drawing.label(cell, name + '.pin', net, x, y)
+
+
+CELLS = {'tspc_ff': tspc_ff, 'tap_load': tap_load, 'delay_stage': delay_stage,
+         'clock_buffer': lambda drawing: clock_buffer(drawing, 9, 1.25), 'stop_root': stop_root,
+         'stop_inverter': stop_inverter, 'bias_sample': bias_sample, 'bias_limit': bias_limit,
+         'bias_mirror': bias_mirror, 'bias_pump': bias_pump, 'bias_detector': bias_detector,
+         'bias_steer': bias_steer}
 
 
 def main():
@@ -455,10 +719,9 @@ def main():
     if name == 'tdc_core':
         cell, pins, size = tdc_core(drawing)
     else:
-        row = {'tspc_ff': tspc_ff, 'delay_stage': delay_stage, 'clock_gate': clock_gate,
-               'stop_inverter': stop_inverter}[name](drawing)
+        row = CELLS[name](drawing)
         cell, size = row.cell, (row.width, row.height)
-        pins = {net: ('Metal2', row.spans[net][0] + 0.2, row.tracks[net]) for net in row.ports}
+        pins = {net: ('Metal2', row.spans[net][0] + 0.2, row.tracks[net]) for net in row.ports if net in row.tracks}
         pins.update(vss=('Metal1', 0.5, row.vss_y), vdd=('Metal1', 0.5, row.vdd_y))
     label(drawing, cell, pins)
     drawn = cell.dbbox()
