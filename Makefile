@@ -1,9 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
+VENV := $(BUILD)/venv
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all rtl gates test conversion trim review-r1 review-r4 review-r5 tdc-fine clean
+.PHONY: all rtl gates venv test conversion trim review-r1 review-r4 review-r5 tdc-fine clean
 
 all: rtl gates
 
@@ -20,11 +21,20 @@ $(BUILD)/gates/period_cap_ctrl.spice: $(RTL) flow/synth.tcl flow/gates_to_spice.
 	yosys -q -l $(BUILD)/gates/synth.log -c flow/synth.tcl
 	$(PYTHON) flow/gates_to_spice.py $(BUILD)/gates/period_cap_ctrl.v $@
 
-test: rtl
-	$(PYTHON) -m pytest -q tests
+venv: $(VENV)/installed
+
+# the stamp is written last, so an interrupted install is repeated
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: rtl venv
+	$(VENV)/bin/python -m pytest -q tests
 
 conversion: all
 	$(SIGNOFF) sim signoff/period_cap.toml whole --corner tt --samples 0 --at csense=2e-12 --out $(BUILD)/conversion
+	$(PYTHON) benches/conversion_codes.py $(BUILD)/conversion
 
 trim:
 	$(SIGNOFF) sim signoff/period_cap.toml trim --corner tt

@@ -55,8 +55,10 @@ not built.
 
 On a fresh machine, from the project's root:
 
-    make conversion    # one conversion at typical: prints t_ref, t_sen and the crossing times
+    make conversion    # one conversion at typical: prints t_ref, t_sen, their ratio and the crossing times
     make test          # the project's tests (Icarus benches, measurement scripts, netlister)
+
+`make test` installs requirements.txt into a venv under build/venv on its first run.
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending. `make trim` repeats the trim search at tt and
