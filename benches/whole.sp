@@ -127,7 +127,8 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 .meas tran stop_to_capture_sen_ns param='(conversion_end - stop_sen)/1n'
 .meas tran error_sen_lsb param='error_sen'
 
-* voltage on the ramp node 5 ns after each release
+* release step: the ramp's intercept at each release, from a line through 5 and 25 ns after it
+* both points sit at the same clock phase, so ripple at the clock rate drops out of the slope
 * quit ends the run here, since batch mode would start the analysis again and the co-simulator can run only once
 .control
 run
@@ -135,16 +136,20 @@ meas tran supply_level find v(vdd) at=10n
 let half = supply_level/2
 meas tran release_ref when v(dis)=$&half fall=1 td=20n
 meas tran release_sen when v(dis)=$&half fall=2 td=20n
-let after_ref = release_ref + 5n
-let after_sen = release_sen + 5n
-meas tran out_ref find v(xdut.ramp) at=$&after_ref
-meas tran out_sen find v(xdut.ramp) at=$&after_sen
-let step_ref = out_ref/1m
-let step_sen = out_sen/1m
+let early_ref = release_ref + 5n
+let late_ref = release_ref + 25n
+let early_sen = release_sen + 5n
+let late_sen = release_sen + 25n
+meas tran early_ref_v find v(xdut.ramp) at=$&early_ref
+meas tran late_ref_v find v(xdut.ramp) at=$&late_ref
+meas tran early_sen_v find v(xdut.ramp) at=$&early_sen
+meas tran late_sen_v find v(xdut.ramp) at=$&late_sen
+let step_ref = (early_ref_v - (late_ref_v - early_ref_v)/4)/1m
+let step_sen = (early_sen_v - (late_sen_v - early_sen_v)/4)/1m
 let step_difference = step_sen - step_ref
-echo "out_step_ref_mv = $&step_ref"
-echo "out_step_sen_mv = $&step_sen"
-echo "out_step_difference_mv = $&step_difference"
+echo "release_step_ref_mv = $&step_ref"
+echo "release_step_sen_mv = $&step_sen"
+echo "release_step_difference_mv = $&step_difference"
 quit
 .endc
 .end
