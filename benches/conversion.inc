@@ -1,16 +1,15 @@
 * stimulus shared by the whole and power benches: run length, bias current, threshold, clock,
-* sensor, trim pins, reset and start; each bench adds its own supplies and reads its own figures
+* sensor, trim pins, reset and start; each bench adds its own supplies, threshold source and figures
 .param csense=2p
 .param tclk=4n
 * both ramps at 0.3 V / 2 uA with 15% margin for the wcs capacitors, reset, swap and divide steps
 .param tstop={40n + 1.15*2.35p*150k + 1.15*(csense + 0.45p)*150k + 100n}
 .param vmid={vdd/2}
 
-* bias and threshold
+* bias and threshold, the benches drive vth_source
 iib ibias 0 2u
 rib ibias 0 20meg
 cib ibias 0 1p
-vthreshold vth_source 0 0.3
 rthreshold vth_source vth 2k
 
 * clock, 250 MHz with 100 ps edges

@@ -3,9 +3,10 @@ PERIOD-CAP whole conversion, reference then sensor
 .include trim.inc
 .include conversion.inc
 
-* supply
+* supply and threshold
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
+vthreshold vth_source 0 0.3
 
 xdut vdd 0 ibias vth clk sen trim0 trim1 trim2 dis sel_ref sel_sen line_en cmp
 + tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7 period_cap_analog
