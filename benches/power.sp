@@ -13,9 +13,9 @@ rcontrol control_source vdd_control 1
 * shortened ramps
 * Each ramp runs 17 cycles on transistors, then vth drops from 0.3 V to 20 mV, below the ramp, and the
 * comparator, the stop tree and the control capture as they would at the real crossing. vth returns to
-* 0.3 V once the ramp has been discharged. The cycle counts hold at every corner, since the control
-* releases the reference ramp on the ninth clock edge and the swap takes four cycles; the control
-* section checks each window against the edges it finds.
+* 0.3 V once the ramp has been discharged. The times follow the control's fixed sequence (reference
+* release on the ninth clock edge, four swap cycles) with a few cycles of margin for each capture; the
+* control section checks every window against the edges it finds and prints no power if one is out of place.
 .param first_ramp={2n + 9*tclk}
 .param drop_ref={first_ramp + 17.25*tclk}
 .param return_ref={first_ramp + 24.5*tclk}
@@ -57,7 +57,9 @@ xcontrol vdd_control 0 clk rst_n start cmp tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 ta
 * swap and divide are measured whole. A ramp is measured in three parts: its first 8.25 cycles, then
 * 8 cycles of steady ramp, then from the drop of vth to the capture. The steady power stands for the
 * ramp from there to the real crossing, which the line through the two ends of the steady window
-* gives at vth. The idle power after done lies outside the window and is printed alone.
+* gives at vth. At tt that line reaches vth 12 to 13 ns after the whole bench's crossing, since the
+* ramp steepens by about 5% as it rises. The idle power after done lies outside the window and is
+* printed alone.
 * quit ends the run here, since batch mode would start the analysis again
 .control
 run
