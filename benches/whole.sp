@@ -36,8 +36,20 @@ actl [clk_d rst_n_d start_d cmp_d tap_d7 tap_d6 tap_d5 tap_d4 tap_d3 tap_d2 tap_
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/period_cap_ctrl.vvp"] delay=10p
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p)
 
+* reset levels held on the mux pins while rst_n is low
+* At the operating point the co-simulator's outputs are still 0, so the 2 uA charged an open ramp node
+* to the rail. That point took 2,600 to 3,600 iterations in mismatch samples 3, 5 and 7 (about 700 in the
+* others), and in a CI run it failed over to the transient operating point. The control drives the same
+* levels from its first event on.
+ahold rst_n_d hold_d hold_inverter
+aheld_dis [dis_d hold_d] dis_held_d hold_or
+aheld_sel_ref [sel_ref_d hold_d] sel_ref_held_d hold_or
+aheld_sel_sen [sel_sen_d hold_d] sel_sen_held_d hold_or
+.model hold_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model hold_or d_or(rise_delay=1p fall_delay=1p)
+
 * control outputs through kit buffers
-adac [dis_d sel_ref_d sel_sen_d line_en_d] [dis_logic sel_ref_logic sel_sen_logic line_en_logic] to_pins
+adac [dis_held_d sel_ref_held_d sel_sen_held_d line_en_d] [dis_logic sel_ref_logic sel_sen_logic line_en_logic] to_pins
 .model to_pins dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 xout_dis dis dis_logic vdd 0 sg13g2_buf_1
 xout_sel_ref sel_ref sel_ref_logic vdd 0 sg13g2_buf_1
@@ -131,7 +143,10 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 * release step: the ramp's intercept at each release, from a line through 5 and 25 ns after it
 * both points sit at the same clock phase, so ripple at the clock rate drops out of the slope
 * quit ends the run here, since batch mode would start the analysis again and the co-simulator can run only once
+* XSPICE cuts trtol from 7 to 1 in any deck with A devices, which more than doubled the time points of this
+* run; xtrtol puts back the analog default
 .control
+set xtrtol=7
 run
 meas tran supply_level find v(vdd) at=10n
 let half = supply_level/2
