@@ -57,9 +57,8 @@ xcontrol vdd_control 0 clk rst_n start cmp tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 ta
 * swap and divide are measured whole. A ramp is measured in three parts: its first 8.25 cycles, then
 * 8 cycles of steady ramp, then from the drop of vth to the capture. The steady power stands for the
 * ramp from there to the real crossing, which the line through the two ends of the steady window
-* gives at vth. At tt that line reaches vth 12 to 13 ns after the whole bench's crossing, since the
-* ramp steepens by about 5% as it rises. The idle power after done lies outside the window and is
-* printed alone.
+* gives at vth. At tt that line reaches vth 2.5 ns (reference) and 0.6 ns (sensor) after the whole
+* bench's crossings. The idle power after done lies outside the window and is printed alone.
 * quit ends the run here, since batch mode would start the analysis again
 .control
 run

@@ -39,8 +39,9 @@ actl [clk_d rst_n_d start_d cmp_d tap_d7 tap_d6 tap_d5 tap_d4 tap_d3 tap_d2 tap_
 * reset levels held on the mux pins while rst_n is low
 * At the operating point the co-simulator's outputs are still 0, so the 2 uA charged an open ramp node
 * to the rail. That point took 2,600 to 3,600 iterations in mismatch samples 3, 5 and 7 (about 700 in the
-* others), and in a CI run it failed over to the transient operating point. The control drives the same
-* levels from its first event on.
+* others), and in a CI run it failed over to the transient operating point. The ramp's fall at reset also
+* left the charge source's gate 8 mV low for the rest of the run, 3.6% more current. The control drives the
+* same levels from its first event on.
 ahold rst_n_d hold_d hold_inverter
 aheld_dis [dis_d hold_d] dis_held_d hold_or
 aheld_sel_ref [sel_ref_d hold_d] sel_ref_held_d hold_or

@@ -222,3 +222,79 @@ Supply steps in one deck
    A foreach loop over the two supplies never applied alterparam, and both runs came out at the same
    supply. Measures of the first run also live in the first plot and are out of reach after the
    second. The supply bench unrolls the two runs and carries the 1.08 V values over as variables.
+
+Run time of the whole bench
+   A whole run at tt (2.0 pF, 968 ns) took 1,074 s of CPU with 73,249 accepted and 30,554 rejected
+   time points and 376,587 iterations (rusage, scratch copy of the bench). A profile of the same
+   bench (perf at 199 Hz) put 83% of the time in the PSP103 model and the maths library it calls,
+   14% in ngspice itself and less than 0.2% in the co-simulation and the bridges together. The time
+   therefore follows the iterations times the 295 MOSFETs, of which 205 are in tdc_core.
+
+   The delay line sets the step. While line_en is high the run takes 92 time points per ns (mean
+   step 11 ps), against 32 to 40 with the line stopped, and 42,155 of the steps are shorter than
+   10 ps. The quarter nanosecond after each clock edge holds 3.5 times the points of the rest of the
+   period. Only 2,156 steps reach the 100 ps maximum, so a longer maximum step can gain little and
+   was not run to its end.
+
+   XSPICE lowers trtol from 7 to 1 in any deck that holds an A device. With xtrtol set back to 7 the
+   same run took 33,868 accepted and 12,910 rejected points, 192,609 iterations and 482 s. The codes
+   stay at 600 and 692, the crossing and stop times move by 7 to 9 ps and time_error_lsb goes from
+   0.489 to 0.508 LSB. The bench sets xtrtol=7. With it and the held start below, a whole run at tt
+   took 9 min 49 s in signoff sim, against 15 minutes for the unchanged bench on the same machine.
+
+   These changes were tried on the same run and not taken:
+
+   - KLU in place of Sparse 1.3: the same number of points, 891 s, since factor and solve take only
+     5% of the time.
+   - Bridge delays of 20 ps (adc_bridge) and 100 ps (d_cosim) in place of 2 and 10 ps, with xtrtol:
+     33,939 points, no gain, while every stop time moved by 100 ps with the release and
+     time_error_lsb read 0.289 LSB.
+   - No rshunt, with xtrtol: 33,906 points, no gain. It stays, at no cost.
+   - Ending the run at done: the 186 ns after done hold 8% of the points at tt, but the measures
+     would have to move into the control section.
+
+   The CPU times come from a machine shared with three other runs and vary by about 20% from run to
+   run. The point and iteration counts do not.
+
+Operating point with the ramp open
+   At the operating point the co-simulator's outputs are still 0, so dis was open and the 2 uA
+   charged the ramp node to the rail through nothing but leakage. In mismatch samples 3, 5 and 7
+   that point took 3,566, 3,367 and 2,580 iterations against 630 to 820 in samples 2, 4, 6 and 8
+   (scratch copies of the bench, operating point only), and in a CI run it needed the transient
+   fallback. A .nodeset or .ic on the flip-flops' dynamic nodes did not help (3,615 and 3,876
+   iterations in sample 3). The whole bench now holds dis, sel_ref and sel_sen at their reset levels
+   while rst_n is low, through an OR with the inverted reset ahead of the bridges, so the ramp starts
+   discharged. Samples 2, 3, 5 and 7 then converge in 521 to 744 iterations. At ss_cold the held
+   bench also converges without rshunt (493 iterations), where the open ramp gave NaN.
+
+   The open ramp also upset the charge source. When the ramp fell from the rail at reset, the
+   output device's drain pulled its gate 8.2 mV low through the 2 us gate filter (0.4800 to
+   0.4718 V at 10 ns), and the gate was still there through both ramps, so the ramp current was
+   about 3.6% high. With the held start the gate stays at 0.4799 V. At tt the whole bench now reads
+   t_ref 621 and t_sen 716 in place of 600 and 692, a ratio of 1.1530 against 1.1533, crossing
+   times of 305.4 and 352.6 ns, a conversion of 724 ns and time_error_lsb of 0.679 LSB. Sample 3
+   reads 0.590 LSB with no transient fallback (scratch copy of the bench with its mismatch models).
+
+Power by phases
+   The power bench runs each ramp for only 17 cycles. vth then drops from 0.3 V to 20 mV, below the
+   ramp, so the comparator, the stop tree and the control capture as at a real crossing, and it
+   returns to 0.3 V once the ramp has been discharged. Reset, isolate, swap and divide are measured
+   whole. Each ramp is measured as its first 8.25 cycles, an 8-cycle steady window and the stretch
+   from the drop of vth to the capture. The steady power is weighted by the time from the window to
+   the crossing of vth by the line through the window's two ends, so the conversion from line_en
+   rising to done is rebuilt with every block on transistors in every phase. The idle power after
+   done lies outside that window and is printed alone.
+
+   At tt the bench reads 210.46 uW (analog 80.53, control 129.92) against 210.8 uW (analog 80.4,
+   control 130.4) for the full-length run. The line through the steady window reaches vth 2.5 ns
+   (reference) and 0.6 ns (sensor) after the whole bench's crossings, and the window comes out at
+   787 ns against 788 ns from the whole bench's edges. The phases read 227 uW (reset), 251
+   (isolate), 203 (reference ramp), 291 (swap), 205 (sensor ramp), 186 (divide) and 155 (idle after
+   done). The run simulates 330 ns in place of 968 ns and took 1,260 s of CPU, against about 30
+   minutes for the full-length run in CI.
+
+Release step
+   The check first read the ramp 5 ns after each release, which carries the different slopes of the
+   two nodes. It now reads each ramp's intercept at its release from the line through 5 and 25 ns
+   after it, two points at the same clock phase. At tt the intercepts are 1.11 mV (reference) and
+   1.35 mV (sensor), 0.24 mV apart, where the old reading gave 6.11 and 5.77 mV.
