@@ -264,13 +264,14 @@ Operating point with the ramp open
    fallback. A .nodeset or .ic on the flip-flops' dynamic nodes did not help (3,615 and 3,876
    iterations in sample 3). The whole bench now holds dis, sel_ref and sel_sen at their reset levels
    while rst_n is low, through an OR with the inverted reset ahead of the bridges, so the ramp starts
-   discharged. Samples 2, 3, 5 and 7 then converge in 521 to 744 iterations. At ss_cold the held
-   bench also converges without rshunt (493 iterations), where the open ramp gave NaN.
+   discharged. All eight samples then converge in 521 to 744 iterations and the three other corners
+   in 462 to 567 (operating point only). At ss_cold the held bench also converges without rshunt
+   (493 iterations), where the open ramp gave NaN.
 
    The open ramp also upset the charge source. When the ramp fell from the rail at reset, the
    output device's drain pulled its gate 8.2 mV low through the 2 us gate filter (0.4800 to
-   0.4718 V at 10 ns), and the gate was still there through both ramps, so the ramp current was
-   about 3.6% high. With the held start the gate stays at 0.4799 V. At tt the whole bench now reads
+   0.4718 V at 10 ns, unchanged at 40 ns), and the filter held it there through both ramps, so the
+   ramp current was about 3.6% high. With the held start the gate stays at 0.4799 V. At tt the whole bench now reads
    t_ref 621 and t_sen 716 in place of 600 and 692, a ratio of 1.1530 against 1.1533, crossing
    times of 305.4 and 352.6 ns, a conversion of 724 ns and time_error_lsb of 0.679 LSB. Sample 3
    reads 0.590 LSB with no transient fallback (scratch copy of the bench with its mismatch models).
