@@ -3,9 +3,10 @@ PERIOD-CAP whole conversion, reference then sensor
 .include trim.inc
 .include conversion.inc
 
-* supply
+* supply and threshold
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
+vthreshold vth_source 0 0.3
 
 xdut vdd 0 ibias vth clk sen trim0 trim1 trim2 dis sel_ref sel_sen line_en cmp
 + tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7 period_cap_analog
@@ -35,8 +36,21 @@ actl [clk_d rst_n_d start_d cmp_d tap_d7 tap_d6 tap_d5 tap_d4 tap_d3 tap_d2 tap_
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/period_cap_ctrl.vvp"] delay=10p
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p)
 
+* reset levels held on the mux pins while rst_n is low
+* At the operating point the co-simulator's outputs are still 0, so the 2 uA charged an open ramp node
+* to the rail. That point took 2,600 to 3,600 iterations in mismatch samples 3, 5 and 7 (about 700 in the
+* others), and in a CI run it failed over to the transient operating point. The ramp's fall at reset also
+* left the charge source's gate 8 mV low for the rest of the run, 3.6% more current. The control drives the
+* same levels from its first event on.
+ahold rst_n_d hold_d hold_inverter
+aheld_dis [dis_d hold_d] dis_held_d hold_or
+aheld_sel_ref [sel_ref_d hold_d] sel_ref_held_d hold_or
+aheld_sel_sen [sel_sen_d hold_d] sel_sen_held_d hold_or
+.model hold_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model hold_or d_or(rise_delay=1p fall_delay=1p)
+
 * control outputs through kit buffers
-adac [dis_d sel_ref_d sel_sen_d line_en_d] [dis_logic sel_ref_logic sel_sen_logic line_en_logic] to_pins
+adac [dis_held_d sel_ref_held_d sel_sen_held_d line_en_d] [dis_logic sel_ref_logic sel_sen_logic line_en_logic] to_pins
 .model to_pins dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 xout_dis dis dis_logic vdd 0 sg13g2_buf_1
 xout_sel_ref sel_ref sel_ref_logic vdd 0 sg13g2_buf_1
@@ -127,24 +141,32 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 .meas tran stop_to_capture_sen_ns param='(conversion_end - stop_sen)/1n'
 .meas tran error_sen_lsb param='error_sen'
 
-* voltage on the ramp node 5 ns after each release
+* release step: the ramp's intercept at each release, from a line through 5 and 25 ns after it
+* both points sit at the same clock phase, so ripple at the clock rate drops out of the slope
 * quit ends the run here, since batch mode would start the analysis again and the co-simulator can run only once
+* XSPICE cuts trtol from 7 to 1 in any deck with A devices, which more than doubled the time points of this
+* run; xtrtol puts back the analog default
 .control
+set xtrtol=7
 run
 meas tran supply_level find v(vdd) at=10n
 let half = supply_level/2
 meas tran release_ref when v(dis)=$&half fall=1 td=20n
 meas tran release_sen when v(dis)=$&half fall=2 td=20n
-let after_ref = release_ref + 5n
-let after_sen = release_sen + 5n
-meas tran out_ref find v(xdut.ramp) at=$&after_ref
-meas tran out_sen find v(xdut.ramp) at=$&after_sen
-let step_ref = out_ref/1m
-let step_sen = out_sen/1m
+let early_ref = release_ref + 5n
+let late_ref = release_ref + 25n
+let early_sen = release_sen + 5n
+let late_sen = release_sen + 25n
+meas tran early_ref_v find v(xdut.ramp) at=$&early_ref
+meas tran late_ref_v find v(xdut.ramp) at=$&late_ref
+meas tran early_sen_v find v(xdut.ramp) at=$&early_sen
+meas tran late_sen_v find v(xdut.ramp) at=$&late_sen
+let step_ref = (early_ref_v - (late_ref_v - early_ref_v)/4)/1m
+let step_sen = (early_sen_v - (late_sen_v - early_sen_v)/4)/1m
 let step_difference = step_sen - step_ref
-echo "out_step_ref_mv = $&step_ref"
-echo "out_step_sen_mv = $&step_sen"
-echo "out_step_difference_mv = $&step_difference"
+echo "release_step_ref_mv = $&step_ref"
+echo "release_step_sen_mv = $&step_sen"
+echo "release_step_difference_mv = $&step_difference"
 quit
 .endc
 .end
