@@ -4,9 +4,9 @@ BUILD := build
 VENV := $(BUILD)/venv
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all rtl gates venv test conversion trim review-r1 review-r4 review-r5 tdc-fine clean
+.PHONY: all rtl gates venv layout rules test conversion trim review-r1 review-r4 review-r5 tdc-fine clean
 
-all: rtl gates
+all: rtl gates layout
 
 rtl: $(BUILD)/rtl/period_cap_ctrl.vvp
 
@@ -29,7 +29,16 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: rtl venv
+layout: $(BUILD)/layout/tdc_core.gds
+
+$(BUILD)/layout/%.gds: layout/tdc_core.py $(VENV)/installed
+	mkdir -p $(dir $@)
+	$(VENV)/bin/python layout/tdc_core.py $@ $*
+
+rules: $(BUILD)/layout/tdc_core.gds
+	$(VENV)/bin/python layout/rule_check.py $< --cell tdc_core
+
+test: rtl venv rules
 	$(VENV)/bin/python -m pytest -q tests
 
 conversion: all

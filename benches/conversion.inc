@@ -3,7 +3,7 @@
 .param csense=2p
 .param tclk=4n
 * both ramps at 0.3 V / 2 uA with 15% margin for the wcs capacitors, reset, swap and divide steps
-.param tstop={40n + 1.15*2.35p*150k + 1.15*(csense + 0.45p)*150k + 100n}
+.param tstop={tready + 40n + 1.15*2.35p*150k + 1.15*(csense + 0.45p)*150k + 100n}
 .param vmid={vdd/2}
 
 * bias and threshold, the benches drive vth_source
@@ -28,7 +28,7 @@ vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 
 * reset and start
-vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
+vreset reset_source 0 pwl(0 0 {tready + 10n} 0 {tready + 10.1n} {vdd})
 rreset reset_source rst_n 50
-vstart start_source 0 pwl(0 0 15n 0 15.1n {vdd} 23n {vdd} 23.1n 0)
+vstart start_source 0 pwl(0 0 {tready + 15n} 0 {tready + 15.1n} {vdd} {tready + 23n} {vdd} {tready + 23.1n} 0)
 rstart start_source start 50

@@ -1,8 +1,6 @@
 delay-locked line start-up from both ends of the loop's range
 
-* supplies and clocks come up together, the clock after the bias has settled
-vsupply supply 0 pwl(0 0 20n {vdd})
-rsupply supply vdd 1
+* every node starts at 0 V but the loop capacitors, and the clock starts once the bias has settled
 vclk clksrc 0 pulse(0 {vdd} 40n 100p 100p 1.9n 4n)
 rclk clksrc clk 50
 ven line_en 0 0
@@ -12,21 +10,29 @@ vtrim0 trim0 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
 vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 
-* power-up with the loop capacitor discharged, the fast end of the range
+* power-up over 20 ns with the loop capacitor discharged, the fast end of the range
+vsupply_fast supply_fast 0 pwl(0 0 20n {vdd})
+rsupply_fast supply_fast vdd_fast 1
 iib_fast ib_fast 0 2u
 rib_fast ib_fast 0 20meg
 cib_fast ib_fast 0 1p
-xfast vdd 0 clk line_en stop ib_fast trim0 trim1 trim2 f0 f1 f2 f3 f4 f5 f6 f7 tdc_core
+xfast vdd_fast 0 clk line_en stop ib_fast trim0 trim1 trim2 f0 f1 f2 f3 f4 f5 f6 f7 tdc_core
+.ic v(xfast.xbias.vctrl)=0
 
-* the same with the loop capacitor charged to the supply, the slow end
+* the loop capacitor charged to the supply, the slow end; its own supply is up from the start, since a
+* ramp would discharge the capacitor through the pump's drain junctions
+vsupply_slow supply_slow 0 {vdd}
+rsupply_slow supply_slow vdd_slow 1
 iib_slow ib_slow 0 2u
 rib_slow ib_slow 0 20meg
 cib_slow ib_slow 0 1p
-xslow vdd 0 clk line_en stop ib_slow trim0 trim1 trim2 s0 s1 s2 s3 s4 s5 s6 s7 tdc_core
+xslow vdd_slow 0 clk line_en stop ib_slow trim0 trim1 trim2 s0 s1 s2 s3 s4 s5 s6 s7 tdc_core
 .ic v(xslow.xbias.vctrl)={vdd}
 
+* a relaxed reltol keeps the 500 cycles within a few CPU-minutes; the line delay is read to about 1 ps
+.option reltol=1e-3
 .save v(clk) v(xfast.line) v(xfast.s_8) v(xfast.xbias.vctrl) v(xslow.line) v(xslow.s_8) v(xslow.xbias.vctrl)
-.tran 50p 1100n 0 50p
+.tran 50p 1000n 0 50p uic
 
 * lock_cycles, dither and phase error come from benches/dll_post.py
 .control

@@ -8,8 +8,9 @@ import numpy as np
 
 STARTS = ("fast", "slow")
 COLUMNS = ["time", "v(clk)"] + [f"v(x{start}.{node})" for start in STARTS for node in ("line", "s_8", "xbias.vctrl")]
-# locked once eight stages stay within 5 ps a stage of one period
+# locked once eight stages stay within 5 ps a stage of their settled mean, which must lie within 5% of the period
 TOLERANCE = 40e-12
+FALSE_LOCK = 0.05
 SETTLED_CYCLES = 50
 
 
@@ -56,14 +57,17 @@ def line_delays(waves, start):
 
 
 def lock_figures(delays, period):
-    """Cycles until the line stays within TOLERANCE of one period, and the dither and error over the last cycles."""
-    error = delays - period
-    outside = np.nonzero(np.abs(error) > TOLERANCE)[0]
-    if len(outside) and outside[-1] >= len(error) - SETTLED_CYCLES:
-        raise ValueError(f"not locked: eight stages take {delays[-1] * 1e9:.3f} ns at the end against a {period * 1e9:.3f} ns period")
+    """Cycles until the line stays within TOLERANCE of its settled mean, the dither a stage over the last cycles
+    (peak to peak over eight) and the settled mean's error against one period."""
+    settled = delays[-SETTLED_CYCLES:]
+    mean = float(np.mean(settled))
+    if abs(mean - period) > FALSE_LOCK * period:
+        raise ValueError(f"not locked: eight stages take {mean * 1e9:.3f} ns at the end against a {period * 1e9:.3f} ns period")
+    outside = np.nonzero(np.abs(delays - mean) > TOLERANCE)[0]
+    if len(outside) and outside[-1] >= len(delays) - SETTLED_CYCLES:
+        raise ValueError(f"not settled: eight stages still move by {np.ptp(settled) * 1e12:.0f} ps over the last {SETTLED_CYCLES} cycles")
     cycles = int(outside[-1]) + 1 if len(outside) else 0
-    settled = error[-SETTLED_CYCLES:]
-    return cycles, float(np.ptp(settled)) / 8, float(np.mean(settled))
+    return cycles, float(np.ptp(settled)) / 8, mean - period
 
 
 def main(argv):

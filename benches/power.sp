@@ -2,6 +2,9 @@ PERIOD-CAP power during a conversion, control on transistors, each phase weighte
 .include ../ip/period_cap_analog.spice
 .include ../build/gates/period_cap_ctrl.spice
 .include trim.inc
+* the conversion starts at once, while the line is still locking; its bias then draws up to 10 uA more
+* than at lock, so the figure is high by at most 12 uW
+.param tready=0
 .include conversion.inc
 
 * analog and control supplies, each through 1 ohm

@@ -15,10 +15,11 @@ vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 
 * clock and stop
-* the stop period is 40 ps longer than the clock, so its phase steps 40 ps a period from just before a clock edge
+* the stop period is 40 ps longer than the clock, so its phase steps 40 ps a period from just before a clock edge;
+* the sweep starts after 85 cycles, in which the loop locks from the fast end of its range (dll bench)
 vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clksrc clk 50
-vstop stopsrc 0 pulse(0 {vdd} 20.8n 100p 100p 1.9n 4.04n)
+vstop stopsrc 0 pulse(0 {vdd} 340.8n 100p 100p 1.9n 4.04n)
 rstop stopsrc stop 50
 
 xdut vdd 0 clk line_en stop ib trim0 trim1 trim2 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7 tdc_core
@@ -33,7 +34,12 @@ xload5 load5 tap_q5 vdd 0 sg13g2_buf_1
 xload6 load6 tap_q6 vdd 0 sg13g2_buf_1
 xload7 load7 tap_q7 vdd 0 sg13g2_buf_1
 
-.tran 10p 508n 0 {tmax}
+* power-up with the loop capacitor discharged
+.ic v(xdut.xbias.vctrl)=0
+
+* a relaxed reltol keeps the run within a few minutes; the sweep reads each bin to its 40 ps phase step
+.option reltol=1e-3
+.tran 10p 828n 0 {tmax} uic
 
 * stop tree skew at the three branch nets, one edge after the line has settled
 .meas tran stop_at_1 when v(xdut.ck_1)={vdd/2} rise=10

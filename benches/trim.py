@@ -1,75 +1,112 @@
 #!/usr/bin/env python3
-"""Trim search of the delay line: simulates tdc_core at every trim code and writes the include with the best one."""
+"""Trim search of the delay-locked line: one run of tdc_core steps the trim code through 0 to 7 and writes the
+include with the code whose interior stage delay lies nearest 500 ps."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 CODES = range(8)
 TARGET = 500e-12
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PERIOD = 4e-9
+LOCK = 640e-9
+HOLD = 64e-9
+MEASURED_CYCLES = 8
+COLUMNS = ["time", "v(xdut.line)", "v(xdut.s_1)", "v(xdut.s_8)"]
 
-DECK = """* trim search, code {code}
+DECK = """* trim search
 .include {header}
 .include {netlist}
-.param trim_code={code}
 
 vsupply supply 0 {{vdd}}
 rsupply supply vdd 1
 iib ib 0 2u
 rib ib 0 20meg
 cib ib 0 1p
-ven line_en 0 {{vdd}}
+ven line_en 0 0
 vstop stop 0 0
-vtrim0 trim0 0 {{vdd*(floor(trim_code/1)-2*floor(trim_code/2))}}
-vtrim1 trim1 0 {{vdd*(floor(trim_code/2)-2*floor(trim_code/4))}}
-vtrim2 trim2 0 {{vdd*(floor(trim_code/4)-2*floor(trim_code/8))}}
 vclk clksrc 0 pulse(0 {{vdd}} 1n 100p 100p 1.9n 4n)
 rclk clksrc clk 50
+{trims}
 xdut vdd 0 clk line_en stop ib trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 q7 tdc_core
 
-.tran 10p 40n 0 20p
-
-* first crossings of every tap after the line has settled
-{measures}
+* the loop locks from the fast end of its range, then each code is held for 16 cycles
+.ic v(xdut.xbias.vctrl)=0
+.option reltol=1e-3
+.save v(xdut.line) v(xdut.s_1) v(xdut.s_8)
+.tran 20p {stop} 0 20p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata trim_waves.txt v(xdut.line) v(xdut.s_1) v(xdut.s_8)
+quit
+.endc
 .end
 """
 
 
-SETTLED = "20n"
-EDGES = [(tap, edge) for tap in range(1, 9) for edge in ("rise", "fall")]
+def code_start(code):
+    return LOCK + code * HOLD
 
 
-def deck(code, header, netlist):
-    measures = "\n".join(f".meas tran s{tap}_{edge} when v(xdut.s_{tap})={{vdd/2}} {edge}=1 td={SETTLED}" for tap, edge in EDGES)
-    return DECK.format(code=code, header=header, netlist=netlist, measures=measures)
+def trim_sources():
+    """PWL sources that step the three trim pins through codes 0 to 7."""
+    lines = []
+    for bit in range(3):
+        points = ["0 0"]
+        for code in CODES:
+            level = "{vdd}" if code >> bit & 1 else "0"
+            start = code_start(code)
+            points.append(f"{start:.4e} {points[-1].split()[1]} {start + 100e-12:.4e} {level}")
+        lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
 
 
-def stage_delay(crossings, period=4e-9):
-    """Mean delay of stages 2 to 8 in s for the rising clock edge, which sets the interior bins of the tdc bench.
-
-    That edge makes the odd taps fall and the even taps rise. A stage delay is taken modulo the clock period, since the
-    first crossings after the line settled may belong to different clock edges.
-    """
-    edges = [crossings[tap, "fall" if tap % 2 else "rise"] for tap in range(1, 9)]
-    delays = [(later - early) % period for early, later in zip(edges, edges[1:])]
-    return sum(delays) / len(delays)
+def deck(header, netlist):
+    return DECK.format(header=header, netlist=netlist, trims=trim_sources(), stop=f"{code_start(len(CODES)):.4e}")
 
 
-def read_crossings(log):
-    """{(tap, edge): time in s} from an ngspice log; raises on an error or a missing or failed measure."""
-    for line in log.splitlines():
-        if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed" in line or "Timestep too small" in line:
-            raise ValueError(f"ngspice: {line.strip()}")
-    crossings = {}
-    for tap, edge in EDGES:
-        found = re.findall(rf"(?m)^s{tap}_{edge}\s*=\s*({NUMBER})\s*$", log)
-        if not found:
-            raise ValueError(f"the log holds no line 's{tap}_{edge} = number'")
-        crossings[tap, edge] = float(found[-1])
-    return crossings
+def crossings(time, wave, level, rising):
+    above = wave > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def read_waves(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != COLUMNS:
+            raise ValueError(f"{path}: columns {header} are not {COLUMNS}")
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, or a value that is not a number")
+    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+
+
+def stage_delays(waves):
+    """Mean interior stage delay in s for each code: tap 1 to tap 8 of the rising clock edge over seven stages,
+    averaged over the last cycles that the code is held. The rising edge makes tap 1 fall and tap 8 rise."""
+    time = waves["time"]
+    level = waves["v(xdut.line)"].max() / 2
+    if level < 0.25:
+        raise ValueError("the line input never swings")
+    firsts = crossings(time, waves["v(xdut.s_1)"], level, rising=False)
+    lasts = crossings(time, waves["v(xdut.s_8)"], level, rising=True)
+    taus = {}
+    for code in CODES:
+        end = code_start(code + 1)
+        window = firsts[(firsts > end - MEASURED_CYCLES * PERIOD - PERIOD) & (firsts < end - PERIOD)]
+        spans = [lasts[(lasts > first) & (lasts < first + PERIOD)] - first for first in window]
+        spans = [span[0] for span in spans if len(span)]
+        if len(spans) < MEASURED_CYCLES - 1:
+            raise ValueError(f"code {code}: {len(spans)} edges cross the line within a period")
+        taus[code] = float(np.mean(spans)) / 7
+    return taus
 
 
 def pick(taus):
@@ -79,20 +116,15 @@ def pick(taus):
     return min(CODES, key=lambda code: abs(taus[code] - TARGET))
 
 
-def simulate(code, folder, header, netlist):
-    path = folder / f"trim_code{code}.sp"
-    path.write_text(deck(code, header, netlist))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"trim_code{code}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {done.returncode} at code {code}")
-    return stage_delay(read_crossings(done.stdout))
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    taus = {code: simulate(code, folder, header, netlist) for code in CODES}
+    (folder / "trim.sp").write_text(deck(header, netlist))
+    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "trim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode}")
+    taus = stage_delays(read_waves(folder / "trim_waves.txt"))
     best = pick(taus)
     (folder / "trim.inc").write_text(f"* generated by benches/trim.py at tt, 27 C\n.param trim_code={best}\n")
     for code in CODES:

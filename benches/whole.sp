@@ -1,6 +1,11 @@
 PERIOD-CAP whole conversion, reference then sensor
 .include ../ip/period_cap_analog.spice
 .include trim.inc
+
+* the delay-locked line starts from the fast end of its range, as at power-up, and the first start
+* waits 100 cycles for it to lock (dll bench)
+.param tready=400n
+.ic v(xdut.xtdc.xbias.vctrl)=0
 .include conversion.inc
 
 * supply and threshold

@@ -11,8 +11,8 @@ xmp ramp in hp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 xmn ramp in hn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ramp capacitor
-* 6 fF, about 80% of the node, so the delay goes as C x vdd / 2I
-xcramp ramp vss cap_cmim w=2u l=2u
+* 3.8 fF, about 70% of the node, so the delay goes as C x vdd / 2I
+xcramp ramp vss cap_cmim w=1.6u l=1.6u
 
 * output buffer
 * first inverter trips a little above vdd/2, which evens out the larger charge step from hp

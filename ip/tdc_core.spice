@@ -12,7 +12,7 @@ xmg5 line clk_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u
 xmg6 line clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias
-xbias vdd vss ib clk_n s_4 s_5 s_7 s_8 trim0 trim1 trim2 pbias nbias delay_bias
+xbias vdd vss ib clk s_2 s_4 s_5 s_7 s_8 s_9 trim0 trim1 trim2 pbias nbias delay_bias
 
 * delay line
 * the first dummy is held static and only matches the row end, the last one loads s_8 like a real next stage
@@ -52,11 +52,9 @@ xff8 vdd vss s_8 ck_3 tap_q7 tspc_ff
 xffdummy vdd vss s_9 ck_3 q_dummy tspc_ff
 
 * tap loads
-* the phase detector samples taps 4, 5, 7 and 8, so the other taps carry the same gate load
+* the phase detector samples taps 2, 4, 5, 7 and 8, so the other taps carry the same gate load
 xmload1p vdd s_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmload1n vss s_1 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmload2p vdd s_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmload2n vss s_2 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmload3p vdd s_3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmload3n vss s_3 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmload6p vdd s_6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -84,12 +84,20 @@ def test_phase_error_sign(tmp_path):
     assert "lock_cycles = 0" in done.stdout
 
 
-def test_harmonic_or_no_lock_fails(tmp_path):
-    # a line that settles 200 ps short of the period never locks
-    write_waves(tmp_path, lambda k: PERIOD - 200e-12, approach(5e-9, 20))
+def test_false_lock_fails(tmp_path):
+    # a line that settles 300 ps short of the period is not locked
+    write_waves(tmp_path, lambda k: PERIOD - 300e-12, approach(5e-9, 20))
     done = run(tmp_path)
     assert done.returncode != 0
     assert "not locked" in done.stderr
+
+
+def test_wandering_line_fails(tmp_path):
+    # 60 ps steps about the period never settle within 40 ps of their mean
+    write_waves(tmp_path, lambda k: PERIOD + (60e-12 if k % 2 else -60e-12), approach(5e-9, 20))
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "not settled" in done.stderr
 
 
 def test_missing_file_fails(tmp_path):

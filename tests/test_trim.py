@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,72 +12,58 @@ spec = importlib.util.spec_from_file_location("trim", SCRIPT)
 trim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim)
 
-PERIOD = 4e-9
+VDD = 1.2
+STEP = 10e-12
+FIRST_EDGE = 1e-9
+BUFFER = 50e-12
+RAMP = 50e-12
 
 
-def crossings(delays, first=21e-9):
-    """First crossings after the settling time for a line with the given stage delays (stages 2 to 8)."""
-    times, now = {}, first
-    for tap in range(1, 9):
-        if tap > 1:
-            now += delays[tap - 2]
-        edge = "fall" if tap % 2 else "rise"
-        # the first crossing after the settling time may come from an earlier clock edge
-        seen = now - PERIOD * ((now - 20e-9) // PERIOD)
-        times[tap, edge] = seen
-        times[tap, "rise" if edge == "fall" else "fall"] = seen + PERIOD / 2
-    return times
+def square(time, edges, ramp=RAMP):
+    """High from each rising edge for half a period, with straight edges so that crossings interpolate exactly."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level += np.clip((time - edge) / ramp, 0, 1) - np.clip((time - edge - trim.PERIOD / 2) / ramp, 0, 1)
+    return VDD * level
 
 
-def log_of(times):
-    return "\n".join(f"s{tap}_{edge}              =  {value:.6e}" for (tap, edge), value in times.items())
+def write_waves(folder, tau_of_code, first_stage=520e-12):
+    """A line whose interior stages take tau_of_code(code) while that code is held; tap 1 inverts."""
+    stop = trim.code_start(len(trim.CODES))
+    time = np.arange(0, stop, STEP)
+    inputs = FIRST_EDGE + BUFFER + trim.PERIOD * np.arange(int((stop - FIRST_EDGE) / trim.PERIOD))
+    codes = np.clip(((inputs - trim.LOCK) // trim.HOLD).astype(int), 0, 7)
+    taus = np.array([tau_of_code(code) for code in codes])
+    firsts = inputs + first_stage
+    lasts = firsts + 7 * taus
+    # tap 1 is high while the inverted line is high, from half a period after each input edge
+    columns = [time, square(time, inputs), square(time, firsts - trim.PERIOD / 2), square(time, lasts)]
+    path = Path(folder) / "trim_waves.txt"
+    np.savetxt(path, np.column_stack(columns), header=" ".join(trim.COLUMNS), comments="", fmt="%.6e")
+    return path
 
 
-def test_known_delay():
-    assert trim.stage_delay(crossings([500e-12] * 7)) == pytest.approx(500e-12, rel=1e-6)
-    assert trim.stage_delay(crossings([250e-12] * 7)) == pytest.approx(250e-12, rel=1e-6)
+def delays_of(path):
+    return trim.stage_delays(trim.read_waves(path))
 
 
-def test_unequal_stages_either_order():
-    delays = [400e-12, 600e-12] * 3 + [400e-12]
-    assert trim.stage_delay(crossings(delays)) == pytest.approx(3400e-12 / 7, rel=1e-6)
-    assert trim.stage_delay(crossings(delays[::-1])) == pytest.approx(3400e-12 / 7, rel=1e-6)
+def test_known_delays(tmp_path):
+    taus = delays_of(write_waves(tmp_path, lambda code: (470 + 10 * code) * 1e-12))
+    for code in trim.CODES:
+        assert taus[code] == pytest.approx((470 + 10 * code) * 1e-12, abs=0.2e-12)
+    assert trim.pick(taus) == 3
 
 
-def test_wrap_across_period():
-    # the line holds more than a period, so later taps cross before earlier ones
-    assert trim.stage_delay(crossings([640e-12] * 7, first=23.9e-9)) == pytest.approx(640e-12, rel=1e-6)
+def test_falling_delays_other_order(tmp_path):
+    taus = delays_of(write_waves(tmp_path, lambda code: (548 - 10 * code) * 1e-12))
+    assert taus[0] == pytest.approx(548e-12, abs=0.2e-12)
+    assert trim.pick(taus) == 5
 
 
-def test_falling_edge_not_taken():
-    times = crossings([500e-12] * 7)
-    for tap in range(2, 9, 2):
-        times[tap, "fall"] += 100e-12
-    assert trim.stage_delay(times) == pytest.approx(500e-12, rel=1e-6)
-
-
-def test_read_crossings_round_trip():
-    times = crossings([510e-12] * 7)
-    assert trim.read_crossings(log_of(times)) == pytest.approx(times)
-
-
-def test_missing_measure_fails():
-    times = crossings([510e-12] * 7)
-    del times[5, "rise"]
-    with pytest.raises(ValueError, match="s5_rise"):
-        trim.read_crossings(log_of(times))
-
-
-def test_failed_measure_fails():
-    text = log_of(crossings([510e-12] * 7)) + "\ns3_fall              =   failed"
-    with pytest.raises(ValueError):
-        trim.read_crossings(text)
-
-
-def test_ngspice_error_fails():
-    text = "Error: unknown subckt: xdut\n" + log_of(crossings([510e-12] * 7))
-    with pytest.raises(ValueError, match="ngspice"):
-        trim.read_crossings(text)
+def test_first_stage_left_out(tmp_path):
+    # a slow first stage moves no interior delay
+    taus = delays_of(write_waves(tmp_path, lambda code: 500e-12, first_stage=900e-12))
+    assert taus[5] == pytest.approx(500e-12, abs=0.2e-12)
 
 
 def test_pick_nearest_both_orders():
@@ -91,11 +78,33 @@ def test_pick_needs_every_code():
         trim.pick({code: 500e-12 for code in range(7)})
 
 
-def test_deck_sets_code_and_includes():
-    text = trim.deck(5, "/run/header.spice", "/run/cells.spice")
-    assert ".param trim_code=5" in text
+def test_trim_sources_step_the_code():
+    text = trim.trim_sources()
+    assert text.count("pwl(") == 3
+    # code 5 sets bits 0 and 2
+    assert f"{trim.code_start(5) + 100e-12:.4e} {{vdd}}" in text.split("\n")[0]
+    assert f"{trim.code_start(5) + 100e-12:.4e} 0" in text.split("\n")[1]
+
+
+def test_deck_includes_header_and_cells():
+    text = trim.deck("/run/header.spice", "/run/cells.spice")
     assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
-    assert text.count(".meas tran s") == 16
+    assert "uic" in text and "vctrl)=0" in text
+
+
+def test_garbled_waves_fail(tmp_path):
+    path = write_waves(tmp_path, lambda code: 500e-12)
+    path.write_text(path.read_text().replace("v(xdut.s_8)", "v(xdut.s_7)", 1))
+    with pytest.raises(ValueError, match="columns"):
+        delays_of(path)
+
+
+def test_truncated_waves_fail(tmp_path):
+    path = write_waves(tmp_path, lambda code: 500e-12)
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(ValueError, match="code"):
+        delays_of(path)
 
 
 def test_exits_nonzero_without_environment(tmp_path):
