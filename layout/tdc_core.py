@@ -59,8 +59,8 @@ class Drawing:
             self.variants[key] = self.layout.create_cell(name, 'SG13_dev', params)
         return self.variants[key]
 
-    def place(self, cell, child, x, y):
-        cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+    def place(self, cell, child, x, y, rotation=0):
+        cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, False, x, y)))
 
     def via(self, cell, bottom, top, x, y, columns=1, rows=1):
         self.place(cell, self.pcell('via_stack', b_layer=bottom, t_layer=top,
@@ -92,8 +92,14 @@ class RowCell:
         # with only given, the other devices keep their place but are not drawn
         parts = []
         for device_name, kind, w, l, ng, drain, gate, source in devices:
-            pcell = drawing.pcell(kind, w=w, l=l, ng=ng)
-            activ = pcell.dbbox_per_layer(drawing.layer('Activ'))
+            if kind == 'rhigh':
+                # lies along the nmos row, turned by a quarter, with ng giving its b
+                pcell = drawing.pcell(kind, w=w, l=l, b=ng)
+                activ = pcell.dbbox().transformed(db.DTrans(1, False, 0, 0))
+                kind = 'nmos'
+            else:
+                pcell = drawing.pcell(kind, w=w, l=l, ng=ng)
+                activ = pcell.dbbox_per_layer(drawing.layer('Activ'))
             drawn = only is None or device_name in only
             if only and drawn:
                 drain, gate, source = only[device_name]
@@ -114,14 +120,20 @@ class RowCell:
         self.height = self.vdd_y + RAIL_WIDTH / 2
 
         # devices
-        x = LEFT_MARGIN
+        # resistors run under the pmos row from the left end, on a count of their own
+        x = resistor_x = LEFT_MARGIN
         pmos_span = []
         for kind, pcell, activ, drain, gate, source, drawn in parts:
+            if gate is None:
+                self.device(resistor_x, kind, pcell, activ, drain, gate, source)
+                resistor_x += activ.width() + DEVICE_GAP
+                continue
             if drawn:
                 self.device(x, kind, pcell, activ, drain, gate, source)
                 if kind == 'pmos':
                     pmos_span += [x, x + activ.width()]
             x += activ.width() + DEVICE_GAP
+        x = max(x, resistor_x)
         if only is not None:
             self.tracks = {net: y for net, y in self.tracks.items() if self.vias[net]}
 
@@ -169,6 +181,12 @@ class RowCell:
         else:
             y = self.pmos_bottom - activ.bottom
         dx = x - activ.left
+        if gate is None:
+            drawing.place(self.cell, pcell, dx, y, rotation=1)
+            for strip, net in zip(sorted(b.transformed(db.DTrans(1, False, dx, y)) for b in drawing.boxes(pcell, 'Metal1')),
+                                  (drain, source)):
+                self.terminal(kind, strip, net)
+            return
         drawing.place(self.cell, pcell, dx, y)
         strips = [b.moved(dx, y) for b in drawing.boxes(pcell, 'Metal1')]
         strips = [b for b in strips if b.width() < 0.3]
@@ -288,7 +306,7 @@ def delay_stage(drawing):
         ('mn2', 'nmos', '0.3u', '0.13u', 1, 'out', 'ramp_b', 'vss'),
         ('mp2', 'pmos', '0.6u', '0.13u', 1, 'out', 'ramp_b', 'vdd'),
     ]
-    caps = [('cramp', '2u', '2u', 'ramp', 'vss')]
+    caps = [('cramp', '1.6u', '1.6u', 'ramp', 'vss')]
     tracks = ['nbias', 'hn', 'in', 'ramp', 'hp', 'ramp_b', 'out', 'pbias']
     return RowCell(drawing, 'delay_stage', sizes, tracks, ports=['in', 'out', 'pbias', 'nbias'],
                    buses=['pbias', 'nbias'], caps=caps)
@@ -328,51 +346,52 @@ def stop_inverter(drawing):
 
 def bias_sample(drawing):
     sizes = [
-        ('mc2', 'nmos', '0.15u', '0.13u', 1, 'clk_trim', 'clk_n', 'vss'),
-        ('mc1', 'pmos', '0.3u', '0.13u', 1, 'clk_trim', 'clk_n', 'vdd'),
+        ('mc2', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'clk', 'vss'),
+        ('mc1', 'pmos', '0.6u', '0.13u', 1, 'clk_trim', 'clk', 'vdd'),
         ('mtrim0', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim0', 'trim_cap0'),
         ('mtrim1', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim1', 'trim_cap1'),
         ('mtrim2', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim2', 'trim_cap2'),
-        ('mc4', 'nmos', '0.3u', '0.13u', 1, 'sample_n', 'clk_trim', 'vss'),
-        ('mc3', 'pmos', '0.6u', '0.13u', 1, 'sample_n', 'clk_trim', 'vdd'),
-        ('mc6', 'nmos', '0.6u', '0.13u', 1, 'sample', 'sample_n', 'vss'),
-        ('mc5', 'pmos', '1.2u', '0.13u', 1, 'sample', 'sample_n', 'vdd'),
+        ('mc6', 'nmos', '1.2u', '0.13u', 2, 'sample', 'clk_trim', 'vss'),
+        ('mc5', 'pmos', '2.4u', '0.13u', 2, 'sample', 'clk_trim', 'vdd'),
     ]
     caps = [
         ('ctrim0', '1.15u', '1.15u', 'trim_cap0', 'vss'),
         ('ctrim1', '1.63u', '1.63u', 'trim_cap1', 'vss'),
         ('ctrim2', '2.3u', '2.3u', 'trim_cap2', 'vss'),
     ]
-    tracks = ['clk_n', 'trim0', 'trim1', 'trim2', 'trim_cap0', 'trim_cap1', 'trim_cap2', 'clk_trim',
-              'sample_n', 'sample']
-    ports = ['clk_n', 'trim0', 'trim1', 'trim2', 'sample']
+    tracks = ['clk', 'trim0', 'trim1', 'trim2', 'trim_cap0', 'trim_cap1', 'trim_cap2', 'clk_trim', 'sample']
+    ports = ['clk', 'trim0', 'trim1', 'trim2', 'sample']
     return RowCell(drawing, 'bias_sample', sizes, tracks, ports=ports, buses=ports, caps=caps)
 
 
 def bias_limit(drawing):
-    sizes = [('mlimit', 'pmos', '12u', '1u', 24, 'lim', 'ib', 'vdd')]
-    return RowCell(drawing, 'bias_limit', sizes, ['ib', 'lim'], ports=['ib', 'lim'], buses=['ib', 'lim'])
+    sizes = [
+        ('mlimit', 'pmos', '12u', '1u', 24, 'lim', 'ib', 'vdd'),
+        ('rvar', 'rhigh', '0.5u', '7.4u', 0, 'lim', None, 'var'),
+    ]
+    # var and lim below ib, so the resistor's wires stay clear of the gate contacts
+    return RowCell(drawing, 'bias_limit', sizes, ['var', 'lim', 'ib'], ports=['ib', 'var'], buses=['ib', 'var'])
 
 
 def bias_mirror(drawing):
     sizes = [
         ('mib', 'pmos', '2u', '1u', 4, 'ib', 'ib', 'vdd'),
-        ('mfloor', 'pmos', '4u', '1u', 8, 'nbias', 'ib', 'vdd'),
-        ('mvar', 'pmos', '1u', '2u', 1, 'nbias', 'vctrl', 'lim'),
+        ('mfloor', 'pmos', '2.5u', '1u', 5, 'nbias', 'ib', 'vdd'),
+        ('mvar', 'pmos', '3u', '1u', 2, 'nbias', 'vctrl', 'var'),
         ('mnd', 'nmos', '0.5u', '0.5u', 1, 'nbias', 'nbias', 'vss'),
         ('mnp', 'nmos', '0.5u', '0.5u', 1, 'pbias', 'nbias', 'vss'),
         ('mpd', 'pmos', '1.5u', '0.5u', 1, 'pbias', 'pbias', 'vdd'),
     ]
-    ports = ['ib', 'lim', 'vctrl', 'nbias', 'pbias']
+    ports = ['ib', 'var', 'vctrl', 'nbias', 'pbias']
     return RowCell(drawing, 'bias_mirror', sizes, ports, ports=ports, buses=ports)
 
 
 def bias_pump(drawing):
     sizes = [
-        ('mup_src', 'pmos', '0.5u', '1u', 1, 'up_src', 'ib', 'vdd'),
+        ('mup_src', 'pmos', '0.5u', '1.4u', 1, 'up_src', 'ib', 'vdd'),
         ('mup_sw', 'pmos', '0.3u', '0.13u', 1, 'vctrl', 'slow_n', 'up_src'),
         ('mdn_sw', 'nmos', '0.15u', '0.13u', 1, 'vctrl', 'slow_n', 'dn_src'),
-        ('mdn_src', 'nmos', '0.5u', '1u', 1, 'dn_src', 'nsink', 'vss'),
+        ('mdn_src', 'nmos', '0.5u', '1.4u', 1, 'dn_src', 'nsink', 'vss'),
         ('mfup_src', 'pmos', '2u', '1u', 4, 'fup_src', 'ib', 'vdd'),
         ('mfup_sw', 'pmos', '0.3u', '0.13u', 1, 'vctrl', 'far_up_n', 'fup_src'),
         ('mfdn_sw', 'nmos', '0.15u', '0.13u', 1, 'vctrl', 'far_down', 'fdn_src'),
@@ -387,41 +406,47 @@ def bias_pump(drawing):
 
 def bias_detector(drawing):
     sizes = [
-        ('mi4n', 'nmos', '0.15u', '0.13u', 1, 'q4_n', 'q4', 'vss'),
-        ('mi4p', 'pmos', '0.3u', '0.13u', 1, 'q4_n', 'q4', 'vdd'),
+        ('mi9n', 'nmos', '0.15u', '0.13u', 1, 'q9_n', 'q9', 'vss'),
+        ('mi9p', 'pmos', '0.3u', '0.13u', 1, 'q9_n', 'q9', 'vdd'),
         ('mn1n', 'nmos', '0.15u', '0.13u', 1, 'near', 'q5', 'vss'),
-        ('mn1p', 'pmos', '0.6u', '0.13u', 1, 'near', 'q5', 'nr1'),
+        ('mn1p', 'pmos', '0.9u', '0.13u', 1, 'near', 'q5', 'nr1'),
         ('mn2n', 'nmos', '0.15u', '0.13u', 1, 'near', 'q7', 'vss'),
-        ('mn2p', 'pmos', '0.6u', '0.13u', 1, 'nr1', 'q7', 'vdd'),
+        ('mn2p', 'pmos', '0.9u', '0.13u', 1, 'nr1', 'q7', 'nr2'),
+        ('mn3n', 'nmos', '0.15u', '0.13u', 1, 'near', 'q9_n', 'vss'),
+        ('mn3p', 'pmos', '0.9u', '0.13u', 1, 'nr2', 'q9_n', 'vdd'),
         ('mfarn', 'nmos', '0.15u', '0.13u', 1, 'far', 'near', 'vss'),
         ('mfarp', 'pmos', '0.3u', '0.13u', 1, 'far', 'near', 'vdd'),
+        ('mh1n', 'nmos', '0.15u', '0.13u', 1, 'ahead', 'q2', 'vss'),
+        ('mh1p', 'pmos', '0.6u', '0.13u', 1, 'ahead', 'q2', 'nh1'),
+        ('mh2n', 'nmos', '0.15u', '0.13u', 1, 'ahead', 'q4', 'vss'),
+        ('mh2p', 'pmos', '0.6u', '0.13u', 1, 'nh1', 'q4', 'vdd'),
+    ]
+    tracks = ['q9', 'q9_n', 'q5', 'q7', 'near', 'nr1', 'nr2', 'far', 'q2', 'q4', 'ahead', 'nh1']
+    ports = ['q2', 'q4', 'q5', 'q7', 'q9', 'near', 'far', 'ahead']
+    return RowCell(drawing, 'bias_detector', sizes, tracks, ports=ports, buses=ports)
+
+
+def bias_steer(drawing):
+    sizes = [
         ('ma1', 'nmos', '0.3u', '0.13u', 1, 'slow_n', 'near', 'ma1'),
         ('ma5', 'pmos', '0.6u', '0.13u', 1, 'mp1', 'near', 'vdd'),
         ('ma2', 'nmos', '0.3u', '0.13u', 1, 'ma1', 'q8', 'vss'),
         ('ma6', 'pmos', '0.6u', '0.13u', 1, 'mp1', 'q8', 'vdd'),
         ('ma3', 'nmos', '0.3u', '0.13u', 1, 'slow_n', 'far', 'ma3'),
         ('ma7', 'pmos', '0.6u', '0.13u', 1, 'slow_n', 'far', 'mp1'),
-        ('ma4', 'nmos', '0.3u', '0.13u', 1, 'ma3', 'q4_n', 'vss'),
-        ('ma8', 'pmos', '0.6u', '0.13u', 1, 'slow_n', 'q4_n', 'mp1'),
-    ]
-    tracks = ['ma1', 'ma3', 'q4', 'q5', 'q7', 'q8', 'near', 'far', 'q4_n', 'slow_n', 'nr1', 'mp1']
-    ports = ['q4', 'q5', 'q7', 'q8', 'near', 'far', 'q4_n', 'slow_n']
-    return RowCell(drawing, 'bias_detector', sizes, tracks, ports=ports, buses=ports)
-
-
-def bias_steer(drawing):
-    sizes = [
+        ('ma4', 'nmos', '0.3u', '0.13u', 1, 'ma3', 'ahead', 'vss'),
+        ('ma8', 'pmos', '0.6u', '0.13u', 1, 'slow_n', 'ahead', 'mp1'),
         ('mf3', 'nmos', '0.3u', '0.13u', 1, 'far_up_n', 'far', 'mf3'),
         ('mf1', 'pmos', '0.3u', '0.13u', 1, 'far_up_n', 'far', 'vdd'),
-        ('mf4', 'nmos', '0.3u', '0.13u', 1, 'mf3', 'q4_n', 'vss'),
-        ('mf2', 'pmos', '0.3u', '0.13u', 1, 'far_up_n', 'q4_n', 'vdd'),
+        ('mf4', 'nmos', '0.3u', '0.13u', 1, 'mf3', 'ahead', 'vss'),
+        ('mf2', 'pmos', '0.3u', '0.13u', 1, 'far_up_n', 'ahead', 'vdd'),
         ('mf5', 'nmos', '0.15u', '0.13u', 1, 'far_down', 'near', 'vss'),
         ('mf7', 'pmos', '0.6u', '0.13u', 1, 'far_down', 'near', 'mf7'),
-        ('mf6', 'nmos', '0.15u', '0.13u', 1, 'far_down', 'q4_n', 'vss'),
-        ('mf8', 'pmos', '0.6u', '0.13u', 1, 'mf7', 'q4_n', 'vdd'),
+        ('mf6', 'nmos', '0.15u', '0.13u', 1, 'far_down', 'ahead', 'vss'),
+        ('mf8', 'pmos', '0.6u', '0.13u', 1, 'mf7', 'ahead', 'vdd'),
     ]
-    tracks = ['mf3', 'far', 'q4_n', 'near', 'far_up_n', 'far_down', 'mf7']
-    ports = ['far', 'q4_n', 'near', 'far_up_n', 'far_down']
+    tracks = ['ma1', 'ma3', 'q8', 'near', 'far', 'ahead', 'slow_n', 'mp1', 'mf3', 'far_up_n', 'far_down', 'mf7']
+    ports = ['q8', 'near', 'far', 'ahead', 'slow_n', 'far_up_n', 'far_down']
     return RowCell(drawing, 'bias_steer', sizes, tracks, ports=ports, buses=ports)
 
 
@@ -517,9 +542,8 @@ def tdc_core(drawing):
     stage_y = flop_y + flop.height + 2.0
     detector_y = stage_y + stage.height + 2.0
     level_y = detector_y + flop.height + 1.0
-    levels = {net: level_y + index * 0.7 for index, net in enumerate(('clk_n', 'sample', 'q4', 'q5', 'q7', 'q8'))}
-    band_vss = level_y + 6 * 0.7 + 1.5
-    band_vdd = band_vss + 3.0
+    level_nets = ('clk', 'sample', 'q2', 'q4', 'q5', 'q7', 'q8', 'q9')
+    levels = {net: level_y + index * 0.7 for index, net in enumerate(level_nets)}
     bias_x = column[9] + 2.5
     if flops[1] - 0.5 < stages[0] + buffer.width:
         raise ValueError('the clock buffer does not fit under the first dummy stage')
@@ -543,8 +567,8 @@ def tdc_core(drawing):
     drawing.place(top, buffer.cell, buffer_x, flop_y)
 
     # phase detector flip-flops and their matching loads over the taps
-    detectors = {4: 'q4', 5: 'q5', 7: 'q7', 8: 'q8'}
-    for index in range(1, 9):
+    detectors = {2: 'q2', 4: 'q4', 5: 'q5', 7: 'q7', 8: 'q8', 9: 'q9'}
+    for index in range(1, 10):
         drawing.place(top, (flop if index in detectors else load).cell, flops[index], detector_y)
 
     # taps: each column joins a stage output, the next stage input and the flip-flops above and below
@@ -559,9 +583,7 @@ def tdc_core(drawing):
         else:
             drawing.hwire(top, 'Metal2', stages[index] + stage.spans['out'][1], x, out_y, TRACK)
             drawing.via(top, 'Metal2', 'Metal3', x, out_y)
-            ends = [flop_y + flop.tracks['d']]
-            if index < 9:
-                ends.append(detector_y + flop.tracks['d'])
+            ends = [flop_y + flop.tracks['d'], detector_y + flop.tracks['d']]
             for d_y in ends:
                 drawing.hwire(top, 'Metal2', flops[index] + flop.spans['d'][1] - 0.2, x, d_y, TRACK)
                 drawing.via(top, 'Metal2', 'Metal3', x, d_y)
@@ -607,15 +629,14 @@ def tdc_core(drawing):
         drawing.vwire(top, 'Metal3', x, pin_y, y)
         pins[net] = ('Metal3', x, pin_y + 0.5)
 
-    # clock input from the left edge, clk_n up the left side to its level over the detector row
-    drawing.hwire(top, 'Metal2', 0, buffer_x + buffer.spans['clk'][0] + 0.2, flop_y + buffer.tracks['clk'], TRACK)
-    pins['clk'] = ('Metal2', 0.3, flop_y + buffer.tracks['clk'])
+    # clock input from the left edge, and up the left side to its level over the detector row
+    y = flop_y + buffer.tracks['clk']
+    drawing.hwire(top, 'Metal2', 0, buffer_x + buffer.spans['clk'][0] + 0.2, y, TRACK)
+    pins['clk'] = ('Metal2', 0.3, y)
     clock_up = line_x - 1.2
-    y = flop_y + buffer.tracks['clk_n']
-    drawing.hwire(top, 'Metal2', clock_up, buffer_x + buffer.spans['clk_n'][0] + 0.2, y, TRACK)
     drawing.via(top, 'Metal2', 'Metal3', clock_up, y)
-    drawing.vwire(top, 'Metal3', clock_up, y, levels['clk_n'])
-    drawing.via(top, 'Metal3', 'Metal4', clock_up, levels['clk_n'])
+    drawing.vwire(top, 'Metal3', clock_up, y, levels['clk'])
+    drawing.via(top, 'Metal3', 'Metal4', clock_up, levels['clk'])
 
     # sampling clock down to the detector flip-flops, their outputs up to the levels
     detector_q = snap(flop.spans['q'][1] - 0.3)
@@ -627,12 +648,12 @@ def tdc_core(drawing):
             drawing.via(top, 'Metal2', 'Metal3', x, y)
             drawing.vwire(top, 'Metal3', x, y, levels[level])
             drawing.via(top, 'Metal3', 'Metal4', x, levels[level])
-    first = {'clk_n': clock_up, 'sample': flops[4] + clock_x}
+    first = {'clk': clock_up, 'sample': flops[min(detectors)] + clock_x}
     first.update({net: flops[index] + detector_q for index, net in detectors.items()})
 
     # delay_bias: cells stacked at the line's end, their nets on Metal3 spines between line and cells
-    spine_nets = ['nbias', 'pbias', 'clk_n', 'sample', 'q4', 'q5', 'q7', 'q8', 'trim0', 'trim1', 'trim2', 'ib',
-                  'lim', 'vctrl', 'slow_n', 'far_up_n', 'far_down', 'near', 'far', 'q4_n']
+    spine_nets = ['nbias', 'pbias'] + list(level_nets) + ['trim0', 'trim1', 'trim2', 'ib', 'var', 'vctrl', 'slow_n',
+                                                         'far_up_n', 'far_down', 'near', 'far', 'ahead']
     spines = Spines(drawing, top, bias_x, spine_nets)
     cells_x = snap(spines.right + 1.0)
     # the sampling clock cell goes on top, clear of the capacitors' Metal4 wires, which would short to its stacks
@@ -686,6 +707,9 @@ def tdc_core(drawing):
         strap = right_vss if supply == 'vss' else right_vdd
         drawing.hwire(top, 'Metal4', x, strap, y)
         drawing.via(top, 'Metal3', 'Metal4', strap, y)
+    # the bands pass over the bias stack, whose trim capacitors have Metal4 in their stacks
+    band_vss = max(level_y + len(levels) * 0.7 + 1.5, bias_top + 0.5 + strap_width / 2)
+    band_vdd = band_vss + 3.0
     top_y = band_vdd + 1.0
     for net, band, left, right in (('vss', band_vss, strap_vss, right_vss), ('vdd', band_vdd, strap_vdd, right_vdd)):
         drawing.hwire(top, 'Metal4', left - strap_width / 2, right + strap_width / 2, band, strap_width)
