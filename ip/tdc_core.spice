@@ -59,21 +59,4 @@ xmload3p vdd s_3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88
 xmload3n vss s_3 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmload6p vdd s_6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmload6n vss s_6 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* wire loads
-* estimates: 3 fF for the clock input, 1.5 fF a tap, 5 fF for the trunk and 3 fF a branch of the stop tree
-xwline line vss cparasitic c=3f
-xws1 s_1 vss cparasitic c=1.5f
-xws2 s_2 vss cparasitic c=1.5f
-xws3 s_3 vss cparasitic c=1.5f
-xws4 s_4 vss cparasitic c=1.5f
-xws5 s_5 vss cparasitic c=1.5f
-xws6 s_6 vss cparasitic c=1.5f
-xws7 s_7 vss cparasitic c=1.5f
-xws8 s_8 vss cparasitic c=1.5f
-xws9 s_9 vss cparasitic c=1.5f
-xwtrunk stop_b vss cparasitic c=5f
-xwck1 ck_1 vss cparasitic c=3f
-xwck2 ck_2 vss cparasitic c=3f
-xwck3 ck_3 vss cparasitic c=3f
 .ends tdc_core
