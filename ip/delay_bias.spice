@@ -25,19 +25,19 @@ xcpbias pbias vdd cap_cmim w=8u l=8u
 xcnbias nbias vss cap_cmim w=8u l=8u
 
 * sampling clock
-* two inverters from clk, in step with the two of the line input, and 0 to 7 trim units of about 2 fF
-* on the middle node, each a few ps later in the lock point
-xmc1 clk_trim clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmc2 clk_trim clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xctrim0 trim_cap0 vss cap_cmim w=1.15u l=1.15u
-xctrim1 trim_cap1 vss cap_cmim w=1.63u l=1.63u
-xctrim2 trim_cap2 vss cap_cmim w=2.3u l=2.3u
-xmtrim0 clk_trim trim0 trim_cap0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtrim1 clk_trim trim1 trim_cap1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtrim2 clk_trim trim2 trim_cap2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* drives four flip-flop clocks and the row's wire, about 80 fF
-xmc5 sample clk_trim vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmc6 sample clk_trim vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.204p ad=0.204p ps=2.48u pd=2.48u
+* two inverters from clk at the fanout of the line input's two, so that the detector samples on the line's own
+* edge with its 100 fF of clocks and wire; 0 to 7 trim units of about 12 fF on the middle node move the lock
+* point by about 15 ps each
+xmc1 clk_trim clk vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=4 as=0.612p ad=0.612p ps=5.28u pd=5.28u
+xmc2 clk_trim clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.306p ad=0.306p ps=2.88u pd=2.88u
+xctrim0 trim_cap0 vss cap_cmim w=2.8u l=2.8u
+xctrim1 trim_cap1 vss cap_cmim w=4u l=4u
+xctrim2 trim_cap2 vss cap_cmim w=5.65u l=5.65u
+xmtrim0 clk_trim trim0 trim_cap0 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmtrim1 clk_trim trim1 trim_cap1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmtrim2 clk_trim trim2 trim_cap2 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmc5 sample clk_trim vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8 as=1.632p ad=1.632p ps=13.3u pd=13.3u
+xmc6 sample clk_trim vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.08u pd=7.08u
 
 * phase detector
 * taps 2, 4, 5, 7, 8 and the dummy tap 9 sampled on the next rising edge of the line input
