@@ -74,7 +74,9 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12)
 * 1 Tohm from every node to ground, 1 pA at 1 V against the 2 uA ramp: without it the operating point
 * at ss, -40 C ended with NaN on every node after gmin and source stepping
-.option rshunt=1e12
+* reltol 1e-3 takes 9 minutes a run at tt against 22 at 1e-4, with the same codes and crossing and stop
+* times within 25 ps (0.05 LSB), so the bench uses it
+.option rshunt=1e12 reltol=1e-3
 .tran 100p {tstop}
 
 * release edges: the clock edge before each fall of dis

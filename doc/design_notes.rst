@@ -175,6 +175,59 @@ DNL under mismatch
    own mismatch explains, which points again at the threshold-set ramp of the stage (see the line
    lost at ss, -40 C). It stays open with that redesign.
 
+Ramp node charge sharing
+   The first stage of the redesign kept the starving devices between the rails and the switches,
+   with a 6 fF cap_cmim on the ramp. The 6 um PMOS starve drain (about 3 fF) sat at vdd while its
+   switch was off and dumped about 0.3 V onto the ramp at each rising edge, so the rising ramp took
+   290 ps against 462 ps falling at 3 uA (open-loop line, scratch run at tt). With the starving
+   devices moved onto the ramp and the switches at the rails, their source nodes kept the charge
+   instead and fought the opposite side, and the line was lost at every current. The stage now has
+   the switches at the rails and short starving devices (two units of 0.5u/0.5u NMOS and 1.5u/0.5u
+   PMOS), so the switched nodes are below 1.5 fF against a ramp of about 5 fF. At 4 uA the falling
+   ramp still takes longer than the rising one, by 6% at ss_cold, 10% at ss_hot, 20% at tt and 27%
+   at ff_cold, because the first buffer inverter trips below mid-rail. The loop fixes only the sum,
+   so the bins alternate by about half that difference.
+
+Delay spread at a fixed current
+   At a fixed diode current the eight stages span 4.18 ns at tt, 5.67 ns at ss_cold, 4.93 ns at
+   ss_hot and 3.45 ns at ff_cold (4 uA, open-loop line with a 3.8 fF ramp capacitor, scratch runs),
+   because the buffer adds 110 to 250 ps a stage on top of the ramp. Lock therefore needs a diode
+   current from about 3.4 uA (ff_cold) to 7.3 uA (ss_cold), a range of more than 2 to 1, and the
+   loop spans 2.5 to about 14 uA. No fixed fast end can then hold eight stages between T/2 and T at
+   every corner, so the phase detector was widened instead (see below).
+
+Sampling offset
+   The phase detector's clock first came through three inverters and the trim node from clk_n,
+   about 130 ps behind the line input, and the loop locked eight stages at T + 136 ps (start-up
+   bench at tt). It now comes from clk through two inverters, in step with the line input's own two.
+
+Range at the slow corners
+   With a weak 1u/2u control device the loop ran to the fast end at ss_cold and ss_hot and stayed
+   at 4.39 and 4.42 ns, because that device alone passed only about 3 uA there. A 3u/1u device
+   with 20 kohm of rhigh in its source reaches 10.5 uA at ss_cold with vctrl at 0 V, and the
+   resistor holds the control gain near 15 uA/V at every corner (DC sweep of the control path,
+   scratch runs).
+
+Pump copies of the bias diodes
+   Fine pump sources copied from pbias and nbias at 1:16, meant to scale the step with the line
+   current, kicked both bias nodes through their long gates each time the pump turned, and the
+   line swung by 270 to 360 ps peak to peak at tt and ff_cold. The fine sources are copies of the ib
+   diode again, at 0.35 uA.
+
+Slow approach and capture range
+   With taps 5 and 7 alone marking the near window (0.8T to 1.14T), the loop at ss_hot entered it
+   at the fast end and crept towards lock at 1.5 ps a cycle, where the line is least sensitive to
+   vctrl. The dummy tap 9 now narrows the window to 8T/9, so the coarse pump carries the loop
+   further, and tap 2 beside tap 4 extends the detector's capture to 4T, so a start from the slow
+   end cannot settle on a harmonic either.
+
+Operating point with the loop
+   The operating point of tdc_core with its loop fails gmin and source stepping, and ngspice's
+   transient fallback then drops the .ic on the loop capacitor (start-up bench, both instances
+   started from the same state). The start-up, tdc and trim benches start from 0 V with uic and the
+   loop capacitor given, which is the power-up state. The whole bench keeps its operating point and
+   waits 100 cycles before the first start.
+
 Integration step
    At a 50 ps maximum step the line showed up to 240 ps peak-to-peak period error at tap 7 whenever
    the stop toggled, and about 10 ps at a 10 ps step. It is integration error, and the bin widths at

@@ -146,3 +146,163 @@ Findings that were checked and found sound: ramp times and code ranges, the time
 counts, INL from the comparator's slope dependence, sensor leakage, discharge settling, comparator
 recovery, the polarity of the comparator edge, interior DNL under mismatch, delay-line power and the
 divider's 16 cycles.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, its figures were repeated, and a 40 ns transient
+of tdc_core alone at each corner gave the delay-line findings. Figures in the last column come from
+the clean-clone CI run named in the README unless the entry names another run, and say whether the
+schematic or the extracted tdc_core was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - At ss_cold the pulse died at stage 3: nbias sat in weak inversion, the PMOS starve carried
+       0.6 of the NMOS current, the ramp node had no defined capacitance, and the supply term
+       vanished cold.
+     - high
+     - A stage with a cap_cmim ramp and equal starving currents, biased by a delay-locked loop
+       (see V1).
+     - @F1@
+   * - F2
+     - Weak-inversion starving devices made dnl_mismatch 0.56 LSB in sample 7, with stage delays
+       from 233 to 579 ps.
+     - high
+     - Starving devices at gm/Id near 8, two units of 0.5u/0.5u (NMOS) and 1.5u/0.5u (PMOS).
+     - @F2@
+   * - F3
+     - A falling tap needed about 100 ps more setup than a rising one.
+     - medium
+     - TSPC input stage balanced (mp2 2.5 um, mn1 at l=0.3u), checked by the tspc_setup bench and a
+       row of the project's own (30 ps).
+     - @F3@
+   * - F4
+     - Comparator input noise 215 uV rms at 125 C.
+     - high
+     - Belongs to the model and comparator work that follows.
+     - Not addressed in this change; listed as comparator_noise.
+   * - F5
+     - Power 210.8 uW before the new line, the comparator fix, the reset synchroniser and the
+       divider.
+     - medium
+     - Power bench by phases, every block on transistors in each phase.
+     - @F5@
+   * - F6
+     - CI took 35 minutes on 8 cores and about 200 CPU-minutes; a whole run took 10 minutes.
+     - medium
+     - The time was traced to the PSP model and the delay line's steps. xtrtol is set back to 7 in
+       the whole bench, and the whole, tdc, start-up and trim benches run at reltol 1e-3.
+     - @F6@
+   * - F7
+     - The release-step check read out 5 ns after each release, which includes the ramp slopes.
+     - low
+     - The step is each ramp's intercept at its release, from a line through 5 and 25 ns after it.
+     - Whole bench at tt (scratch copy before the line changed): 1.11 and 1.35 mV, 0.24 mV apart,
+       still above 0.2 mV; listed as release_step. Not run at 1.08 and 1.32 V.
+   * - F8
+     - No reset synchroniser, and a bubble in a three-tap run at tau = 575 ps moved the code by up
+       to 6 LSB.
+     - medium
+     - Belongs to the control work that follows.
+     - Not addressed in this change; listed as reset_synchroniser and bubble_tolerance.
+   * - F9
+     - Two benches carried the same ramp path, `make test` stopped with "No module named pytest",
+       and `make conversion` hid the codes.
+     - low
+     - `make test` builds its own venv from requirements.txt, and `make conversion` prints the
+       codes, ratio and crossing times on lines of their own.
+     - Both commands tried in a fresh clone with an empty HOME (@F9@). The shared ramp path of the
+       ramp and supply benches was not merged into one include.
+   * - F10
+     - The power bench's gate netlist comes from a Verilog parser and has no clock tree.
+     - low
+     - Belongs to the flow work that follows.
+     - Not addressed in this change.
+   * - F11
+     - The whole bench's operating point fell back to a transient one in mismatch samples 3, 5
+       and 7.
+     - medium
+     - dis, sel_ref and sel_sen are held at their reset levels while rst_n is low, so the ramp
+       starts discharged.
+     - @F11@
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - V1
+     - With the trim held, an open-loop bias whose supply term goes as vdd / R cannot close the LSB
+       budget at the crossings.
+     - high
+     - Delay-locked bias: a bang-bang detector on taps 2, 4, 5, 7, 8 and 9, a fine and a coarse
+       charge pump onto a 1 pF loop capacitor, and a degenerated PMOS that adds up to about 12 uA
+       to a 2.5 uA floor.
+     - @V1@
+   * - V2
+     - The either-edge encoder puts the whole delay error into codes 0 and 4 (T/2 - 3 tau).
+     - high
+     - The loop holds eight stages to one period; the tdc bench prints the code bins beside the tap
+       bins and tdc.dnl_lsb is the worse of the two.
+     - @V2@
+   * - V3
+     - A band limit alone for the comparator's noise makes its delay slope- and supply-dependent.
+     - medium
+     - Belongs to the comparator work that follows.
+     - Not addressed in this change.
+   * - V4
+     - The locked rows took about 211 CPU-minutes before the agreement bench and the extracted
+       core.
+     - medium
+     - As F6.
+     - @V4@
+   * - V5
+     - The free-running set and the new line leave little power for the comparator, loop and
+       divider.
+     - medium
+     - Power bench by phases; the delay bias copies its reference 1:2 of the stage current.
+     - @V5@
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's
+ranges, with the tt trim held: ss at -40 C and 1.32 V (ss_cold_hv), ff at 125 C and 1.08 V
+(ff_hot_lv), and ss with bcs passives at 1.08 V, 27 C (ss_bcs) and ff with wcs passives at 1.32 V,
+27 C (ff_wcs). The runs used a scratch configuration that adds these four corners to the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bench
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_bcs
+     - ff_wcs
+   * - tspc_setup, skew (limit 30 ps)
+     - 8.6 ps
+     - 7.1 ps
+     - 43.1 ps, missed
+     - 5.5 ps
+   * - comparator, delay and recovery (schematic)
+     - 5.32 ns, 6.64 ns
+     - 4.99 ns, 7.51 ns
+     - 6.01 ns, 6.45 ns
+     - 5.11 ns, 7.38 ns
+@CROSS@

@@ -3,18 +3,21 @@
 PERIOD-CAP is a time-domain capacitance-to-digital front end on IHP SG13G2 (sg13_lv devices,
 1.08 to 1.32 V, -40 to 125 C). A cascoded PMOS mirror copies a 2 uA bias into a 2 to 4 pF sensor
 or an on-chip 2 pF cap_cmim reference, and a comparator flags the moment the ramp reaches a 0.3 V
-threshold. A counter on the 250 MHz clock takes whole periods, and an eight-stage current-starved
-delay line sampled by TSPC flip-flops resolves the last period in steps of about 500 ps. The ratio
-of the sensor time to the reference time carries the capacitance, so the current, the threshold and
-the comparator offset cancel to first order. Every ramp starts with the release of the discharge
-switch alone, so that its charge injection is common to both ramps.
+threshold. A counter on the 250 MHz clock takes whole periods, and an eight-stage delay line
+sampled by TSPC flip-flops resolves the last period in steps of T/8 (500 ps). A delay-locked loop
+holds the eight stages to one clock period at every corner, so the step stays at T/8 within the
+loop's dither and offset. The ratio of the sensor time to the reference time carries the
+capacitance, so the current, the threshold and the comparator offset cancel to first order. Every
+ramp starts with the release of the discharge switch alone, so that its charge injection is common
+to both ramps. tdc_core, the delay line with its flip-flops and loop, is drawn in KLayout from the
+kit's device cells and signed off extracted.
 
 ```
  ibias 2 uA --> charge_source --ramp--> input_mux --ramp--> comparator --cmp--+--> control (stop sync, capture)
                (ib_cmp, ib_dly)          |   |   |          ^ vth 0.3 V       |
                                         sen ref dis                           v stop
- clk 250 MHz ----------------------------------------------> tdc_core: gated clock buffer, 8 starved stages,
-                                                              delay_bias (trim[2:0]), 8 TSPC, stop tree --tap_q[7:0]--> control
+ clk 250 MHz ----------------------------------------------> tdc_core: clock buffer, 8 starved stages and dummies,
+                                                              delay_bias (locked loop, trim[2:0]), 8 TSPC, stop tree --tap_q[7:0]--> control
  control: sequencer, prescaler and gated count, synchronisers, capture, encoder --> dis, sel_ref, sel_sen, line_en; t_ref, t_sen, done, err
 ```
 
@@ -47,7 +50,9 @@ missed or not built stand in signoff/pending with their reasons.
 The project is signed off by `signoff`, a tool it needs on the machine (with ngspice 45, Icarus
 Verilog 13, Yosys with read_slang and the IHP SG13G2 PDK under PDK_ROOT). `signoff run
 signoff/period_cap.toml` simulates every bench at the corners of the specification and holds each
-figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+figure to its limit, with tdc_core simulated from its extracted layout. `signoff run
+signoff/tdc_core.toml` checks the drawn core alone: the kit's DRC, LVS, and the lsb row on the
+extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which is the one list of what is not met or
 not built.
 
@@ -61,7 +66,9 @@ On a fresh machine, from the project's root:
 `make test` installs requirements.txt into a venv under build/venv on its first run.
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
-configuration in signoff/ and prints signoff/pending. `make trim` repeats the trim search at tt and
+configuration in signoff/ and prints signoff/pending. `make layout` draws tdc_core into
+build/layout/tdc_core.gds, and `make rules` measures the two kit rules that the project checks itself
+on it (LU.b and the space beside wide metal); `make test` runs both. `make trim` repeats the trim search at tt and
 27 C and writes benches/trim.inc. `make review-r1`, `review-r4` and `review-r5` are the review runs
 that stay outside CI, and `make tdc-fine` repeats the tdc bench at tt at a 5 ps step against its
 10 ps one.
