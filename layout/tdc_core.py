@@ -81,7 +81,8 @@ class Drawing:
 class RowCell:
     """nmos along the bottom, pmos along the top, one Metal2 track a net in the channel between"""
 
-    def __init__(self, drawing, name, devices, tracks, ports, buses=(), slots=None, caps=(), only=None, pmos_height=NTAP_SIZE):
+    def __init__(self, drawing, name, devices, tracks, ports, buses=(), slots=None, caps=(), only=None, pmos_height=NTAP_SIZE,
+                 stubs=()):
         self.drawing = drawing
         self.cell = drawing.layout.create_cell(name)
         self.ports = ports
@@ -153,6 +154,8 @@ class RowCell:
                 right = left + 1.0
             if net in buses:
                 left, right = 0, self.width
+            if net in stubs:
+                left = 0
             drawing.box(self.cell, 'Metal2', left, y - TRACK / 2, right, y + TRACK / 2)
             self.spans[net] = (left, right)
 
@@ -345,23 +348,24 @@ def stop_inverter(drawing):
 
 
 def bias_sample(drawing):
+    # the output stage first, so that sample stays short at the cell's left end
     sizes = [
-        ('mc2', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'clk', 'vss'),
-        ('mc1', 'pmos', '0.6u', '0.13u', 1, 'clk_trim', 'clk', 'vdd'),
-        ('mtrim0', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim0', 'trim_cap0'),
-        ('mtrim1', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim1', 'trim_cap1'),
-        ('mtrim2', 'nmos', '0.3u', '0.13u', 1, 'clk_trim', 'trim2', 'trim_cap2'),
-        ('mc6', 'nmos', '1.2u', '0.13u', 2, 'sample', 'clk_trim', 'vss'),
-        ('mc5', 'pmos', '2.4u', '0.13u', 2, 'sample', 'clk_trim', 'vdd'),
+        ('mc6', 'nmos', '4.8u', '0.13u', 4, 'sample', 'clk_trim', 'vss'),
+        ('mc5', 'pmos', '9.6u', '0.13u', 8, 'sample', 'clk_trim', 'vdd'),
+        ('mc2', 'nmos', '1.8u', '0.13u', 2, 'clk_trim', 'clk', 'vss'),
+        ('mc1', 'pmos', '3.6u', '0.13u', 4, 'clk_trim', 'clk', 'vdd'),
+        ('mtrim0', 'nmos', '0.6u', '0.13u', 1, 'clk_trim', 'trim0', 'trim_cap0'),
+        ('mtrim1', 'nmos', '1.2u', '0.13u', 1, 'clk_trim', 'trim1', 'trim_cap1'),
+        ('mtrim2', 'nmos', '2.4u', '0.13u', 2, 'clk_trim', 'trim2', 'trim_cap2'),
     ]
     caps = [
-        ('ctrim0', '1.15u', '1.15u', 'trim_cap0', 'vss'),
-        ('ctrim1', '1.63u', '1.63u', 'trim_cap1', 'vss'),
-        ('ctrim2', '2.3u', '2.3u', 'trim_cap2', 'vss'),
+        ('ctrim0', '2.8u', '2.8u', 'trim_cap0', 'vss'),
+        ('ctrim1', '4u', '4u', 'trim_cap1', 'vss'),
+        ('ctrim2', '5.65u', '5.65u', 'trim_cap2', 'vss'),
     ]
     tracks = ['clk', 'trim0', 'trim1', 'trim2', 'trim_cap0', 'trim_cap1', 'trim_cap2', 'clk_trim', 'sample']
     ports = ['clk', 'trim0', 'trim1', 'trim2', 'sample']
-    return RowCell(drawing, 'bias_sample', sizes, tracks, ports=ports, buses=ports, caps=caps)
+    return RowCell(drawing, 'bias_sample', sizes, tracks, ports=ports, buses=ports[:-1], caps=caps, stubs=['sample'])
 
 
 def bias_limit(drawing):
@@ -543,7 +547,8 @@ def tdc_core(drawing):
     detector_y = stage_y + stage.height + 2.0
     level_y = detector_y + flop.height + 1.0
     level_nets = ('clk', 'sample', 'q2', 'q4', 'q5', 'q7', 'q8', 'q9')
-    levels = {net: level_y + index * 0.7 for index, net in enumerate(level_nets)}
+    # sample three pitches from its neighbours, against coupling
+    levels = {net: level_y + (index + 2 * (index > 0) + 2 * (index > 1)) * 0.7 for index, net in enumerate(level_nets)}
     bias_x = column[9] + 2.5
     if flops[1] - 0.5 < stages[0] + buffer.width:
         raise ValueError('the clock buffer does not fit under the first dummy stage')
@@ -708,7 +713,7 @@ def tdc_core(drawing):
         drawing.hwire(top, 'Metal4', x, strap, y)
         drawing.via(top, 'Metal3', 'Metal4', strap, y)
     # the bands pass over the bias stack, whose trim capacitors have Metal4 in their stacks
-    band_vss = max(level_y + len(levels) * 0.7 + 1.5, bias_top + 0.5 + strap_width / 2)
+    band_vss = max(max(levels.values()) + 0.7 + 1.5, bias_top + 0.5 + strap_width / 2)
     band_vdd = band_vss + 3.0
     top_y = band_vdd + 1.0
     for net, band, left, right in (('vss', band_vss, strap_vss, right_vss), ('vdd', band_vdd, strap_vdd, right_vdd)):
