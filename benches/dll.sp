@@ -29,7 +29,7 @@ cib_slow ib_slow 0 1p
 xslow vdd_slow 0 clk line_en stop ib_slow trim0 trim1 trim2 s0 s1 s2 s3 s4 s5 s6 s7 tdc_core
 .ic v(xslow.xbias.vctrl)={vdd}
 
-* a relaxed reltol keeps the 500 cycles within a few CPU-minutes; the line delay is read to about 1 ps
+* reltol 1e-3 keeps the 250 cycles of two lines within CI time; it was not compared against 1e-4 here
 .option reltol=1e-3
 .save v(clk) v(xfast.line) v(xfast.s_8) v(xfast.xbias.vctrl) v(xslow.line) v(xslow.s_8) v(xslow.xbias.vctrl)
 .tran 50p 1000n 0 50p uic

@@ -37,7 +37,7 @@ xload7 load7 tap_q7 vdd 0 sg13g2_buf_1
 * power-up with the loop capacitor discharged
 .ic v(xdut.xbias.vctrl)=0
 
-* a relaxed reltol keeps the run within a few minutes; the sweep reads each bin to its 40 ps phase step
+* reltol 1e-3 keeps the 200 cycles within CI time; the sweep reads each bin only to its 40 ps phase step
 .option reltol=1e-3
 .tran 10p 828n 0 {tmax} uic
 

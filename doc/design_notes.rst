@@ -345,6 +345,14 @@ Run time of the whole bench
    The CPU times come from a machine shared with three other runs and vary by about 20% from run to
    run. The point and iteration counts do not.
 
+Run time with the locked line
+   The delay-locked line runs through the whole conversion and the 100 cycles before it, so the
+   whole bench with the new tdc_core took 21.9 minutes at tt at reltol 1e-4 and 8.7 minutes at
+   1e-3 (schematic of tdc_core, 2.0 pF, scratch runs on a shared machine). Both gave codes 621 and
+   716, crossing and stop times within 25 ps of each other and time_error_lsb of 0.677 and 0.627.
+   The whole bench now runs at 1e-3. The start-up, tdc and trim benches run at 1e-3 as well, to
+   keep CI within its time, and were not compared against runs at 1e-4.
+
 Operating point with the ramp open
    At the operating point the co-simulator's outputs are still 0, so dis was open and the 2 uA
    charged the ramp node to the rail through nothing but leakage. In mismatch samples 3, 5 and 7
