@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 STARTS = ("fast", "slow")
 COLUMNS = ["time", "v(clk)"] + [f"v(x{start}.{node})" for start in STARTS for node in ("line", "s_8", "xbias.vctrl")]
 # locked once eight stages stay within 5 ps a stage of their settled mean, which must lie within 5% of the period
@@ -15,23 +17,7 @@ SETTLED_CYCLES = 50
 
 
 def read_waves(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise ValueError(f"{path}: columns {header} are not {COLUMNS}")
-        data = np.loadtxt(handle, ndmin=2)
-    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS):
-        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time is not increasing or a value is not a number")
-    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
-
-
-def rising_crossings(time, wave, level):
-    below = wave < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return wrdata.read_waves(path, COLUMNS)
 
 
 def line_delays(waves, start):
@@ -44,15 +30,15 @@ def line_delays(waves, start):
     level = waves["v(clk)"].max() / 2
     if level < 0.25:
         raise ValueError("the clock never swings")
-    inputs = rising_crossings(time, waves[f"v(x{start}.line)"], level)
+    inputs = wrdata.crossings(time, waves[f"v(x{start}.line)"], level)
     if len(inputs) < SETTLED_CYCLES + 2:
         raise ValueError(f"{start}: only {len(inputs)} edges at the line input")
-    outputs = rising_crossings(time, waves[f"v(x{start}.s_8)"], level)
+    outputs = wrdata.crossings(time, waves[f"v(x{start}.s_8)"], level)
     outputs = outputs[outputs > inputs[0]]
     count = min(len(inputs), len(outputs))
     if count < SETTLED_CYCLES + 2:
         raise ValueError(f"{start}: only {count} edges reach tap 8")
-    clocks = rising_crossings(time, waves["v(clk)"], level)
+    clocks = wrdata.crossings(time, waves["v(clk)"], level)
     return outputs[:count] - inputs[:count], float(np.median(np.diff(clocks)))
 
 

@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 TAPS = 8
 COLUMNS = ["time", "v(clk)", "v(stop)"] + [f"v(tap_q{k})" for k in range(TAPS)]
 # taps are read this long after each stop edge, while stop is still high
@@ -13,23 +15,7 @@ SAMPLE_DELAY = 1.5e-9
 
 
 def read_waves(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise ValueError(f"{path}: columns {header} are not {COLUMNS}")
-        data = np.loadtxt(handle, ndmin=2)
-    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS):
-        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time is not increasing or a value is not a number")
-    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
-
-
-def rising_crossings(time, wave, level):
-    below = wave < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return wrdata.read_waves(path, COLUMNS)
 
 
 def stop_phases(waves):
@@ -39,11 +25,11 @@ def stop_phases(waves):
     if high - low < 0.5:
         raise ValueError(f"stop swings only {high - low:.3f} V")
     level = (low + high) / 2
-    clocks = rising_crossings(time, waves["v(clk)"], level)
+    clocks = wrdata.crossings(time, waves["v(clk)"], level)
     if len(clocks) < 3:
         raise ValueError("fewer than three clock edges")
     period = float(np.median(np.diff(clocks)))
-    stops = rising_crossings(time, stop, level)
+    stops = wrdata.crossings(time, stop, level)
     stops = stops[(stops > clocks[0]) & (stops + SAMPLE_DELAY < time[-1])]
     if len(stops) < 2:
         raise ValueError("fewer than two stop edges after the first clock edge")

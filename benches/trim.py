@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+import wrdata
+
 CODES = range(8)
 TARGET = 500e-12
 PERIOD = 4e-9
@@ -70,22 +72,8 @@ def deck(header, netlist):
     return DECK.format(header=header, netlist=netlist, trims=trim_sources(), stop=f"{code_start(len(CODES)):.4e}")
 
 
-def crossings(time, wave, level, rising):
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def read_waves(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise ValueError(f"{path}: columns {header} are not {COLUMNS}")
-        data = np.loadtxt(handle, ndmin=2)
-    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, or a value that is not a number")
-    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+    return wrdata.read_waves(path, COLUMNS)
 
 
 def stage_delays(waves):
@@ -95,8 +83,8 @@ def stage_delays(waves):
     level = waves["v(xdut.line)"].max() / 2
     if level < 0.25:
         raise ValueError("the line input never swings")
-    firsts = crossings(time, waves["v(xdut.s_1)"], level, rising=False)
-    lasts = crossings(time, waves["v(xdut.s_8)"], level, rising=True)
+    firsts = wrdata.crossings(time, waves["v(xdut.s_1)"], level, rising=False)
+    lasts = wrdata.crossings(time, waves["v(xdut.s_8)"], level, rising=True)
     taus = {}
     for code in CODES:
         end = code_start(code + 1)

@@ -176,17 +176,19 @@ DNL under mismatch
    lost at ss, -40 C). It stays open with that redesign.
 
 Ramp node charge sharing
-   The first stage of the redesign kept the starving devices between the rails and the switches,
-   with a 6 fF cap_cmim on the ramp. The 6 um PMOS starve drain (about 3 fF) sat at vdd while its
-   switch was off and dumped about 0.3 V onto the ramp at each rising edge, so the rising ramp took
-   290 ps against 462 ps falling at 3 uA (open-loop line, scratch run at tt). With the starving
-   devices moved onto the ramp and the switches at the rails, their source nodes kept the charge
-   instead and fought the opposite side, and the line was lost at every current. The stage now has
-   the switches at the rails and short starving devices (two units of 0.5u/0.5u NMOS and 1.5u/0.5u
-   PMOS), so the switched nodes are below 1.5 fF against a ramp of about 5 fF. At 4 uA the falling
-   ramp still takes longer than the rising one, by 6% at ss_cold, 10% at ss_hot, 20% at tt and 27%
-   at ff_cold, because the first buffer inverter trips below mid-rail. The loop fixes only the sum,
-   so the bins alternate by about half that difference.
+   This entry and the ones after it concern the redesigned stage and its delay-locked bias, which
+   replace the first cut's line and open-loop bias described above. The first stage of the redesign
+   kept the starving devices between the rails and the switches, with a 6 fF cap_cmim on the ramp.
+   The 6 um PMOS starve drain (about 3 fF) sat at vdd while its switch was off and dumped about 0.3
+   V onto the ramp at each rising edge, so the rising ramp took 290 ps against 462 ps falling at 3
+   uA (open-loop line, scratch run at tt). With the starving devices moved onto the ramp and the
+   switches at the rails, their source nodes kept the charge instead and fought the opposite side,
+   and the line was lost at every current. The stage now has the switches at the rails and short
+   starving devices (two units of 0.5u/0.5u NMOS and 1.5u/0.5u PMOS), so the switched nodes are
+   below 1.5 fF against a ramp of about 5 fF. At 4 uA the falling ramp still takes longer than the
+   rising one, by 6% at ss_cold, 10% at ss_hot, 20% at tt and 27% at ff_cold, because the first
+   buffer inverter trips below mid-rail. The loop fixes only the sum, so the bins alternate by about
+   half that difference.
 
 Delay spread at a fixed current
    At a fixed diode current the eight stages span 4.18 ns at tt, 5.67 ns at ss_cold, 4.93 ns at
@@ -220,6 +222,17 @@ Slow approach and capture range
    vctrl. The dummy tap 9 now narrows the window to 8T/9, so the coarse pump carries the loop
    further, and tap 2 beside tap 4 extends the detector's capture to 4T, so a start from the slow
    end cannot settle on a harmonic either.
+
+First stage and trim range
+   On the extracted core the loop holds the line input to tap 8 at one period, but the interior
+   stages (taps 1 to 8) take 518 to 522 ps each at tt (trim search, extracted), since the first
+   stage is driven by the clock buffer's sharp edge and takes only about 360 ps. The sampling
+   clock was first resized to the fanout of the line input's two inverters; that moved the interior
+   delay from 529 to 520 ps. The three trim units of about 12 fF on the sampling clock's middle
+   node move the lock point by less than the loop's dither (518.5 to 522.0 ps over the eight codes,
+   not monotonic), so the trim does not yet give the planned 10 ps steps. A first stage driven
+   through a stage-like buffer, or trim units on a weaker node, would be the next step; it is
+   listed as trim_range.
 
 Operating point with the loop
    The operating point of tdc_core with its loop fails gmin and source stepping, and ngspice's

@@ -8,7 +8,7 @@ xmib ib ib vdd vdd sg13_lv_pmos w=2u l=1u ng=4 as=0.34p ad=0.34p ps=3.36u pd=3.3
 * a fixed 2.5 uA floor, so that eight stages stay slower than one period at ff, -40 C
 xmfloor nbias ib vdd vdd sg13_lv_pmos w=2.5u l=1u ng=5 as=0.425p ad=0.425p ps=4.2u pd=4.2u
 * up to 12 uA more through xmvar, whose gate is the loop capacitor
-* the limit keeps the fast end of the range between T/2 and T at the slow corners
+* 12 uA, so that eight stages reach one period at ss, -40 C; the detector captures up to 4T, so a faster end is safe
 xmlimit lim ib vdd vdd sg13_lv_pmos w=12u l=1u ng=24 as=2.04p ad=2.04p ps=20.16u pd=20.16u
 * strong enough for 8 uA with vctrl at 0 V at ss, -40 C; the 20 kohm in its source holds down its
 * transconductance where it carries little current (ff, -40 C), which sets the dither there
@@ -26,8 +26,8 @@ xcnbias nbias vss cap_cmim w=8u l=8u
 
 * sampling clock
 * two inverters from clk at the fanout of the line input's two, so that the detector samples on the line's own
-* edge with its 100 fF of clocks and wire; 0 to 7 trim units of about 12 fF on the middle node move the lock
-* point by about 15 ps each
+* edge with its 100 fF of clocks and wire; the 0 to 7 trim units of about 12 fF on the middle node move the
+* lock point by less than the loop's dither on the extracted core
 xmc1 clk_trim clk vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=4 as=0.612p ad=0.612p ps=5.28u pd=5.28u
 xmc2 clk_trim clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.306p ad=0.306p ps=2.88u pd=2.88u
 xctrim0 trim_cap0 vss cap_cmim w=2.8u l=2.8u
@@ -91,7 +91,7 @@ xmf7 far_down near mf7 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 xmf8 mf7 ahead vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * charge pump
-* about 0.35 uA for 4 ns moves vctrl by 1.4 mV on 1 pF, 5 to 18 ps of line delay over the corners
+* about 0.35 uA for 4 ns moves vctrl by 1.4 mV on 1 pF, roughly 5 to 18 ps of line delay over the corners
 * the fine sources are the mirror units at 1.4 times their length; copies of the bias diodes would kick
 * pbias and nbias each time the pump turns
 xmup_src up_src ib vdd vdd sg13_lv_pmos w=0.5u l=1.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

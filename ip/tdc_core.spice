@@ -6,6 +6,7 @@
 
 * clock buffer
 * the line and its loop run whenever the block is powered, so line_en gates only the stop tree
+* 0.6u/0.3u, the line input carries one stage's switches and about 6 fF of wire
 xmg1 clk_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmg2 clk_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmg5 line clk_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -29,6 +30,7 @@ xdummy9 vdd vss s_8 s_9 pbias nbias delay_stage
 
 * stop tree
 * a root nand, which holds the flip-flops while line_en is low, into three branch inverters of three clocks each
+* 1u/0.5u at every level, 2:1 for equal edges, each branch drives three clocks and about 19 fF of wire
 xmr1 stop_b stop vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr3 stop_b line_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr2 stop_b stop root vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -53,6 +55,7 @@ xffdummy vdd vss s_9 ck_3 q_dummy tspc_ff
 
 * tap loads
 * the phase detector samples taps 2, 4, 5, 7 and 8, so the other taps carry the same gate load
+* gate-only copies of a flip-flop's d input
 xmload1p vdd s_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmload1n vss s_1 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmload3p vdd s_3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 SCRIPT = ROOT / "benches" / "dll_post.py"
 spec = importlib.util.spec_from_file_location("dll_post", SCRIPT)
 dll_post = importlib.util.module_from_spec(spec)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 SCRIPT = ROOT / "benches" / "tdc_post.py"
 spec = importlib.util.spec_from_file_location("tdc_post", SCRIPT)
 tdc_post = importlib.util.module_from_spec(spec)
