@@ -17,7 +17,7 @@ iib_fast ib_fast 0 2u
 rib_fast ib_fast 0 20meg
 cib_fast ib_fast 0 1p
 xfast vdd_fast 0 clk line_en stop ib_fast trim0 trim1 trim2 f0 f1 f2 f3 f4 f5 f6 f7 tdc_core
-.ic v(xfast.xbias.vctrl)=0
+.ic v(xfast.xbias_vctrl)=0
 
 * the loop capacitor charged to the supply, the slow end; its own supply is up from the start, since a
 * ramp would discharge the capacitor through the pump's drain junctions
@@ -27,7 +27,7 @@ iib_slow ib_slow 0 2u
 rib_slow ib_slow 0 20meg
 cib_slow ib_slow 0 1p
 xslow vdd_slow 0 clk line_en stop ib_slow trim0 trim1 trim2 s0 s1 s2 s3 s4 s5 s6 s7 tdc_core
-.ic v(xslow.xbias.vctrl)={vdd}
+.ic v(xslow.xbias_vctrl)={vdd}
 
 * reltol 1e-3 keeps the 250 cycles of two lines within CI time; it was not compared against 1e-4 here
 .option reltol=1e-3

@@ -35,7 +35,7 @@ xload6 load6 tap_q6 vdd 0 sg13g2_buf_1
 xload7 load7 tap_q7 vdd 0 sg13g2_buf_1
 
 * power-up with the loop capacitor discharged
-.ic v(xdut.xbias.vctrl)=0
+.ic v(xdut.xbias_vctrl)=0
 
 * reltol 1e-3 keeps the 200 cycles within CI time; the sweep reads each bin only to its 40 ps phase step
 .option reltol=1e-3

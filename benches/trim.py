@@ -36,7 +36,7 @@ rclk clksrc clk 50
 xdut vdd 0 clk line_en stop ib trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 q7 tdc_core
 
 * the loop locks from the fast end of its range, then each code is held for 16 cycles
-.ic v(xdut.xbias.vctrl)=0
+.ic v(xdut.xbias_vctrl)=0
 .option reltol=1e-3
 .save v(xdut.line) v(xdut.s_1) v(xdut.s_8)
 .tran 20p {stop} 0 20p uic

@@ -241,6 +241,12 @@ Operating point with the loop
    loop capacitor given, which is the power-up state. The whole bench keeps its operating point and
    waits 100 cycles before the first start.
 
+   On the extracted core the loop capacitor is the flat net xbias_vctrl, and ngspice ignored the
+   schematic's name with a warning. In the first clean-clone CI run the whole bench at ff_cold then
+   started from its own operating point and read both codes about 1 ns late (time_error_lsb 2.22),
+   and the fine codes read as if the line ran far faster than at lock. Every bench now names the
+   capacitor both ways.
+
 Integration step
    At a 50 ps maximum step the line showed up to 240 ps peak-to-peak period error at tap 7 whenever
    the stop toggled, and about 10 ps at a 10 ps step. It is integration error, and the bin widths at
