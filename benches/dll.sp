@@ -31,7 +31,7 @@ xslow vdd_slow 0 clk line_en stop ib_slow trim0 trim1 trim2 s0 s1 s2 s3 s4 s5 s6
 
 * reltol 1e-3 keeps the 250 cycles of two lines within CI time; it was not compared against 1e-4 here
 .option reltol=1e-3
-.save v(clk) v(xfast.line) v(xfast.s_8) v(xfast.xbias.vctrl) v(xslow.line) v(xslow.s_8) v(xslow.xbias.vctrl)
+.save v(clk) v(xfast.line) v(xfast.s_8) v(xfast.xbias_vctrl) v(xslow.line) v(xslow.s_8) v(xslow.xbias_vctrl)
 .tran 50p 1000n 0 50p uic
 
 * lock_cycles, dither and phase error come from benches/dll_post.py
@@ -39,7 +39,7 @@ xslow vdd_slow 0 clk line_en stop ib_slow trim0 trim1 trim2 s0 s1 s2 s3 s4 s5 s6
 run
 set wr_singlescale
 set wr_vecnames
-wrdata dll_waves.txt v(clk) v(xfast.line) v(xfast.s_8) v(xfast.xbias.vctrl) v(xslow.line) v(xslow.s_8) v(xslow.xbias.vctrl)
+wrdata dll_waves.txt v(clk) v(xfast.line) v(xfast.s_8) v(xfast.xbias_vctrl) v(xslow.line) v(xslow.s_8) v(xslow.xbias_vctrl)
 quit
 .endc
 .end

@@ -9,7 +9,7 @@ import numpy as np
 import wrdata
 
 STARTS = ("fast", "slow")
-COLUMNS = ["time", "v(clk)"] + [f"v(x{start}.{node})" for start in STARTS for node in ("line", "s_8", "xbias.vctrl")]
+COLUMNS = ["time", "v(clk)"] + [f"v(x{start}.{node})" for start in STARTS for node in ("line", "s_8", "xbias_vctrl")]
 # locked once eight stages stay within 5 ps a stage of their settled mean, which must lie within 5% of the period
 TOLERANCE = 40e-12
 FALSE_LOCK = 0.05
@@ -67,7 +67,7 @@ def main(argv):
         print(f"lock_cycles_{start} = {cycles}")
         print(f"dither_{start}_ps = {dither * 1e12:.2f}")
         print(f"phase_error_{start}_ps = {error * 1e12:.2f}")
-        print(f"vctrl_{start} = {waves[f'v(x{start}.xbias.vctrl)'][-1]:.4f}")
+        print(f"vctrl_{start} = {waves[f'v(x{start}.xbias_vctrl)'][-1]:.4f}")
     print(f"lock_cycles = {max(r[0] for r in results.values())}")
     print(f"dither_ps = {max(r[1] for r in results.values()) * 1e12:.2f}")
     print(f"phase_error_ps = {max(abs(r[2]) for r in results.values()) * 1e12:.2f}")

@@ -234,6 +234,14 @@ First stage and trim range
    through a stage-like buffer, or trim units on a weaker node, would be the next step; it is
    listed as trim_range.
 
+Range lost after extraction
+   The extracted core carries about 10 fF of wire on every tap, where the schematic estimated
+   1.5 fF, and the stage's 0.6u/0.3u output inverter is slow into it. At ss_cold and ss_hot the loop
+   runs to the fast end of its range and eight stages still take 6.9 and 6.5 ns (start-up bench,
+   extracted, both starts), against 3.7 ns at the fast end on the schematic. A stronger output
+   inverter and a larger top of the control range are the next step; lsb, dnl and the loop's own
+   rows are listed until then.
+
 Operating point with the loop
    The operating point of tdc_core with its loop fails gmin and source stepping, and ngspice's
    transient fallback then drops the .ic on the loop capacitor (start-up bench, both instances

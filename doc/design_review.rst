@@ -171,19 +171,25 @@ schematic or the extracted tdc_core was simulated.
      - high
      - A stage with a cap_cmim ramp and equal starving currents, biased by a delay-locked loop
        (see V1).
-     - @F1@
+     - Tdc bench on the schematic: lsb 497 ps and dnl 0.126 LSB at tt, 491 ps and 0.221 LSB at
+       ss_cold, where the first cut lost the line. On the extracted core: the loop stays at the fast end at ss_cold and ss_hot with eight stages at
+       6.9 and 6.5 ns (start-up bench, extracted), so lsb and dnl miss there and are listed; at tt
+       the interior stages take 518.5 to 522 ps (trim search, extracted).
    * - F2
      - Weak-inversion starving devices made dnl_mismatch 0.56 LSB in sample 7, with stage delays
        from 233 to 579 ps.
      - high
      - Starving devices at gm/Id near 8, two units of 0.5u/0.5u (NMOS) and 1.5u/0.5u (PMOS).
-     - @F2@
+     - dnl_mismatch was not measured in this change: the CI run was stopped before its tdc runs
+       finished, and they are left to the next CI run.
    * - F3
      - A falling tap needed about 100 ps more setup than a rising one.
      - medium
      - TSPC input stage balanced (mp2 2.5 um, mn1 at l=0.3u), checked by the tspc_setup bench and a
        row of the project's own (30 ps).
-     - @F3@
+     - tspc_setup bench, CI: 11.8 ps (tt), 17.0 (ss_hot), 14.8 (ss_cold), 3.3 (ff_cold), against 84 to
+       149 ps before. The planted fault (the clocked pmos back at 0.6 um) reads 76.2 ps at tt
+       (scratch run on a patched copy).
    * - F4
      - Comparator input noise 215 uV rms at 125 C.
      - high
@@ -194,13 +200,18 @@ schematic or the extracted tdc_core was simulated.
        divider.
      - medium
      - Power bench by phases, every block on transistors in each phase.
-     - @F5@
+     - Power bench by phases, CI: 339.3 uW at tt (analog 207.9, control 131.5), missed and listed.
+       The analog part grew by 127 uW with the always-running line, its extracted tap wires, the
+       sampling clock and trim units, and six detector flip-flops.
    * - F6
      - CI took 35 minutes on 8 cores and about 200 CPU-minutes; a whole run took 10 minutes.
      - medium
      - The time was traced to the PSP model and the delay line's steps. xtrtol is set back to 7 in
        the whole bench, and the whole, tdc, start-up and trim benches run at reltol 1e-3.
-     - @F6@
+     - Whole bench at tt: 21.9 minutes at reltol 1e-4 and 8.7 at 1e-3 (scratch). Tdc bench: 12.4
+       minutes on the schematic, and over 30 minutes on the extracted core on a machine shared with
+       other runs, so the clean-clone CI run of 2e9adc4 was stopped unfinished after about 70
+       minutes. The sign-off stage's time and CPU-minutes were not measured; listed as ci_time.
    * - F7
      - The release-step check read out 5 ns after each release, which includes the ramp slopes.
      - low
@@ -219,7 +230,8 @@ schematic or the extracted tdc_core was simulated.
      - low
      - `make test` builds its own venv from requirements.txt, and `make conversion` prints the
        codes, ratio and crossing times on lines of their own.
-     - Both commands tried in a fresh clone with an empty HOME (@F9@). The shared ramp path of the
+     - Both commands tried in a fresh clone with an empty HOME (`make test` 131 tests passed, in the CI run; `make conversion` tried by the bench work before
+       the locked line). The shared ramp path of the
        ramp and supply benches was not merged into one include.
    * - F10
      - The power bench's gate netlist comes from a Verilog parser and has no clock tree.
@@ -232,7 +244,9 @@ schematic or the extracted tdc_core was simulated.
      - medium
      - dis, sel_ref and sel_sen are held at their reset levels while rst_n is low, so the ramp
        starts discharged.
-     - @F11@
+     - With the loop capacitor given on its extracted name the whole bench's operating point converges
+       (ff_cold, scratch); in the CI run, which missed that name, every whole run fell back to a
+       transient operating point.
 
 Review of the changed plan
 --------------------------
@@ -253,13 +267,17 @@ Review of the changed plan
      - Delay-locked bias: a bang-bang detector on taps 2, 4, 5, 7, 8 and 9, a fine and a coarse
        charge pump onto a 1 pF loop capacitor, and a degenerated PMOS that adds up to about 12 uA
        to a 2.5 uA floor.
-     - @V1@
+     - Start-up bench on the extracted core: the loop locks from the fast end at tt and ff on the schematic in 65
+       to 110 cycles, with 8.1 ps (tt) and 12.1 ps (ff_cold) of dither a stage against 5 ps. On the
+       extracted core it runs to the fast end at ss_cold and ss_hot and cannot reach one period
+       (6.9 and 6.5 ns), from either end of its range. Listed.
    * - V2
      - The either-edge encoder puts the whole delay error into codes 0 and 4 (T/2 - 3 tau).
      - high
      - The loop holds eight stages to one period; the tdc bench prints the code bins beside the tap
        bins and tdc.dnl_lsb is the worse of the two.
-     - @V2@
+     - The tdc bench prints the code bins; on the schematic at ss_cold the code DNL is 0.20 LSB against
+       0.22 for the tap bins.
    * - V3
      - A band limit alone for the comparator's noise makes its delay slope- and supply-dependent.
      - medium
@@ -270,13 +288,13 @@ Review of the changed plan
        core.
      - medium
      - As F6.
-     - @V4@
+     - As F6; the CPU-minutes of a full CI run were not measured in this change.
    * - V5
      - The free-running set and the new line leave little power for the comparator, loop and
        divider.
      - medium
      - Power bench by phases; the delay bias copies its reference 1:2 of the stage current.
-     - @V5@
+     - Power bench, CI: 339.3 uW against 300, missed (see F5).
 
 Crossings
 ---------
@@ -305,4 +323,6 @@ ranges, with the tt trim held: ss at -40 C and 1.32 V (ss_cold_hv), ff at 125 C 
      - 4.99 ns, 7.51 ns
      - 6.01 ns, 6.45 ns
      - 5.11 ns, 7.38 ns
-@CROSS@
+
+The tdc, start-up, ramp, supply and whole benches were not run at the crossings; they are listed
+as crossings_not_run. The ss_bcs miss of the TSPC setup skew is listed as crossing_tspc_setup.

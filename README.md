@@ -23,25 +23,31 @@ kit's device cells and signed off extracted.
 
 ## Results
 
-Figures of the first cut, all on the schematic: no layout is drawn or extracted yet, and the Python
-model is not built. Unless the last column says otherwise, each comes from the `.ci/run` of commit
-5fd5fb7 on a clean clone (2026-12-25, 35 minutes in all on 8 cores, ending SIGNOFF OPEN), whose
-`signoff run` leaves the full table in build/signoff/period_cap/spec/table.md. Rows marked as
-missed or not built stand in signoff/pending with their reasons.
+tdc_core is now simulated from its extracted layout in every bench that holds it. A clean-clone
+`.ci/run` of commit 2e9adc4 was started on 2026-12-25 and stopped before it finished: its tdc runs
+ran past signoff's 30-minute limit on a machine shared with other runs, and its whole runs started
+the loop from the operating point, because the loop capacitor's schematic name does not exist in
+the extracted netlist. Both were then corrected (the tdc bench may take 60 minutes, and every bench
+names the capacitor as in the extracted netlist). The figures below name their run: "CI" is that
+clean-clone run, "scratch" a single `signoff sim` run of the final benches on the extracted core,
+and "schematic" a run with the schematic of tdc_core. Rows that are missed or not built stand in
+signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| whole_typical | 2 LSB | 0.49 LSB (tt, 2.0 pF) | CI |
-| whole_corners | 2 LSB | 0.71 (ss_hot), 0.75 (ff_cold), **5.40 (ss_cold), missed** | CI |
-| whole_mismatch (8 samples) | 2 LSB | 0.34 to 1.20 LSB | CI |
-| whole at 1.08 / 1.32 V | 2 LSB | 0.17 / 0.68 LSB (tt) | `make review-r1`, an earlier run |
-| conversion_time (4.0 pF) | 1200 ns | 1016 ns (ss_hot), 1008 ns (ss_cold) | CI |
+| whole_typical | 2 LSB | 0.60 LSB (tt, 2.0 pF), loop started from the operating point | CI |
+| whole_corners | 2 LSB | 0.33 (ss_hot), 1.13 (ss_cold), **2.22 (ff_cold)** with the loop started from the operating point; 0.76 (ff_cold) with the loop started at the fast end as now | CI; scratch |
+| whole_mismatch (8 samples) | 2 LSB | 0.49 to 1.73 in samples 1 to 5, **3.08 in sample 8**, 6 and 7 not finished, all with the loop started from the operating point; not rerun | CI |
+| conversion_time (4.0 pF) | 1200 ns | 1040 ns (ss_cold), 1044 ns (ss_hot) | CI |
 | inl | 0.2% of span | 0.025 to 0.034% over the four corners | CI |
 | supply | 0.1% of span | 0.0042 (tt) to 0.041% (ss_cold) | CI |
-| power | 300 uW | 210.8 uW (control 130.4, analog 80.4), tt | CI |
-| lsb | 425 to 575 ps | 480 (tt), 565.7 (ss_hot), 440 (ff_cold); **line lost at ss_cold, missed** | CI |
-| dnl | 0.5 LSB | 0.083 (tt), 0.293 (ss_hot), 0.091 (ff_cold); **no figure at ss_cold, missed** | CI |
-| dnl_mismatch (8 samples) | 0.5 LSB | 0.08 to 0.48, **0.56 in sample 7, missed** | CI |
+| power | 300 uW | **339.3 uW (analog 207.9, control 131.5), tt, missed** | CI |
+| lsb | 425 to 575 ps | 497 (tt), 491 (ss_cold) on the schematic; 518.5 to 522 ps at tt extracted; **not locked at ss_cold and ss_hot extracted (6.9 and 6.5 ns for eight stages), missed** | schematic; trim search; scratch |
+| dnl | 0.5 LSB | 0.126 (tt), 0.221 (ss_cold) on the schematic; **no figure at the slow corners extracted, missed** | schematic |
+| dnl_mismatch (8 samples) | 0.5 LSB | not measured in this change | |
+| tspc_setup_skew (own row) | 30 ps | 11.8 (tt), 17.0 (ss_hot), 14.8 (ss_cold), 3.3 (ff_cold) | CI, schematic of tspc_ff |
+| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | schematic from the fast end: lock in 65 to 110 cycles, dither 8.1 ps (tt) and 12.1 ps (ff_cold), error -0.7 ps (tt) and +53 ps (ss_cold); **extracted: no lock at ss_cold and ss_hot** | schematic; scratch |
+| tdc_core DRC and LVS | clean, match | pass | `signoff run signoff/tdc_core.toml` in the working tree |
 | logic_reset | 0 | 0 | CI, Icarus |
 | noise, model_agreement, logic_bench, flow rows | | not built | signoff/pending |
 
