@@ -223,22 +223,19 @@ Slow approach and capture range
    further, and tap 2 beside tap 4 extends the detector's capture to 4T, so a start from the slow
    end cannot settle on a harmonic either.
 
-First stage and trim range
-   On the extracted core the loop holds the line input to tap 8 at one period, but the interior
-   stages (taps 1 to 8) take 518 to 522 ps each at tt (trim search, extracted), since the first
-   stage is driven by the clock buffer's sharp edge and takes only about 360 ps. The sampling
-   clock was first resized to the fanout of the line input's two inverters; that moved the interior
-   delay from 529 to 520 ps. The three trim units of about 12 fF on the sampling clock's middle
-   node move the lock point by less than the loop's dither (518.5 to 522.0 ps over the eight codes,
-   not monotonic), so the trim does not yet give the planned 10 ps steps. A first stage driven
-   through a stage-like buffer, or trim units on a weaker node, would be the next step; it is
-   listed as trim_range.
+Trim range
+   On the extracted core the interior stages take 518.5 to 522.0 ps at tt over the eight trim
+   codes, not monotonic (trim search, extracted). The start-up bench on the extracted core shows why:
+   at tt the loop sits at the fast end of its range with eight stages 154 ps over one period, so the
+   trim units, which move only the lock point, have nothing to act on. The sampling clock was first
+   resized to the fanout of the line input's two inverters, which moved the interior delay from 529
+   to 520 ps. The trim is listed as trim_range until the line has its range back (see below).
 
 Range lost after extraction
    The extracted core carries about 10 fF of wire on every tap, where the schematic estimated
    1.5 fF, and the stage's 0.6u/0.3u output inverter is slow into it. At ss_cold and ss_hot the loop
    runs to the fast end of its range and eight stages still take 6.9 and 6.5 ns (start-up bench,
-   extracted, both starts), against 3.7 ns at the fast end on the schematic. A stronger output
+   extracted, both starts), against 3.7 ns at the fast end on the schematic, and at tt 4.15 ns. A stronger output
    inverter and a larger top of the control range are the next step; lsb, dnl and the loop's own
    rows are listed until then.
 

@@ -26,8 +26,8 @@ xcnbias nbias vss cap_cmim w=8u l=8u
 
 * sampling clock
 * two inverters from clk at the fanout of the line input's two, so that the detector samples on the line's own
-* edge with its 100 fF of clocks and wire; the 0 to 7 trim units of about 12 fF on the middle node move the
-* lock point by less than the loop's dither on the extracted core
+* edge with its 100 fF of clocks and wire; the 0 to 7 trim units of about 12 fF on the middle node are meant
+* to move the lock point by about 15 ps each
 xmc1 clk_trim clk vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=4 as=0.612p ad=0.612p ps=5.28u pd=5.28u
 xmc2 clk_trim clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.306p ad=0.306p ps=2.88u pd=2.88u
 xctrim0 trim_cap0 vss cap_cmim w=2.8u l=2.8u

@@ -42,11 +42,11 @@ signoff/pending with their reasons.
 | inl | 0.2% of span | 0.025 to 0.034% over the four corners | CI |
 | supply | 0.1% of span | 0.0042 (tt) to 0.041% (ss_cold) | CI |
 | power | 300 uW | **339.3 uW (analog 207.9, control 131.5), tt, missed** | CI |
-| lsb | 425 to 575 ps | 497 (tt), 491 (ss_cold) on the schematic; 518.5 to 522 ps at tt extracted; **not locked at ss_cold and ss_hot extracted (6.9 and 6.5 ns for eight stages), missed** | schematic; trim search; scratch |
+| lsb | 425 to 575 ps | 497 (tt), 491 (ss_cold) on the schematic; 518.5 to 522 ps at tt extracted, with the loop at the fast end; **not locked at ss_cold and ss_hot extracted (6.9 and 6.5 ns for eight stages), missed** | schematic; trim search; scratch |
 | dnl | 0.5 LSB | 0.126 (tt), 0.221 (ss_cold) on the schematic; **no figure at the slow corners extracted, missed** | schematic |
 | dnl_mismatch (8 samples) | 0.5 LSB | not measured in this change | |
 | tspc_setup_skew (own row) | 30 ps | 11.8 (tt), 17.0 (ss_hot), 14.8 (ss_cold), 3.3 (ff_cold) | CI, schematic of tspc_ff |
-| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | schematic from the fast end: lock in 65 to 110 cycles, dither 8.1 ps (tt) and 12.1 ps (ff_cold), error -0.7 ps (tt) and +53 ps (ss_cold); **extracted: no lock at ss_cold and ss_hot** | schematic; scratch |
+| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | schematic from the fast end: lock in 65 to 110 cycles, dither 8.1 ps (tt) and 12.1 ps (ff_cold), error -0.7 ps (tt) and +53 ps (ss_cold); **extracted: at the fast end of its range at tt (4.15 ns for eight stages) and no lock at ss_cold and ss_hot (6.9 and 6.5 ns)** | schematic; scratch |
 | tdc_core DRC and LVS | clean, match | pass | `signoff run signoff/tdc_core.toml` in the working tree |
 | logic_reset | 0 | 0 | CI, Icarus |
 | noise, model_agreement, logic_bench, flow rows | | not built | signoff/pending |
