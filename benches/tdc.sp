@@ -16,7 +16,7 @@ vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 
 * clock and stop
 * the stop period is 40 ps longer than the clock, so its phase steps 40 ps a period from just before a clock edge;
-* the sweep starts after 85 cycles, in which the loop locks from the fast end of its range (dll bench)
+* the sweep starts after 85 cycles, which the loop is given to lock from the fast end of its range
 vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clksrc clk 50
 vstop stopsrc 0 pulse(0 {vdd} 340.8n 100p 100p 1.9n 4.04n)

@@ -3,7 +3,7 @@ PERIOD-CAP whole conversion, reference then sensor
 .include trim.inc
 
 * the delay-locked line starts from the fast end of its range, as at power-up, and the first start
-* waits 100 cycles for it to lock (dll bench); the loop capacitor is named as in the flat extracted
+* waits 100 cycles, which the loop is given to lock; the loop capacitor is named as in the flat extracted
 * netlist, since ngspice ignores an .ic on a name that does not exist and signoff voids such a run
 .param tready=400n
 .ic v(xdut.xtdc.xbias_vctrl)=0
