@@ -35,7 +35,7 @@ signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| whole_typical | 2 LSB | 0.60 LSB (tt, 2.0 pF), loop started from the operating point | CI |
+| whole_typical | 2 LSB | 0.60 LSB (tt, 2.0 pF), loop started from the operating point; 0.61 LSB with the loop started at the fast end (codes 621 and 716, ratio 1.153) | CI; `make conversion` on a fresh clone of 3934cd8 |
 | whole_corners | 2 LSB | 0.33 (ss_hot), 1.13 (ss_cold), **2.22 (ff_cold)** with the loop started from the operating point; 0.76 (ff_cold) with the loop started at the fast end as now | CI; scratch |
 | whole_mismatch (8 samples) | 2 LSB | 0.49 to 1.73 in samples 1 to 5, **3.08 in sample 8**, 6 and 7 not finished, all with the loop started from the operating point; not rerun | CI |
 | conversion_time (4.0 pF) | 1200 ns | 1040 ns (ss_cold), 1044 ns (ss_hot) | CI |
