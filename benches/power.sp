@@ -2,8 +2,8 @@ PERIOD-CAP power during a conversion, control on transistors, each phase weighte
 .include ../ip/period_cap_analog.spice
 .include ../build/gates/period_cap_ctrl.spice
 .include trim.inc
-* the conversion starts at once, while the line is still locking; its bias then draws up to 10 uA more
-* than at lock, so the figure is high by at most 12 uW
+* the conversion starts at once, with the loop capacitor where the operating point leaves it; the bias
+* then draws up to about 10 uA more than at lock (an estimate from the control path's DC sweep)
 .param tready=0
 .include conversion.inc
 

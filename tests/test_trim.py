@@ -108,6 +108,14 @@ def test_truncated_waves_fail(tmp_path):
         delays_of(path)
 
 
+def test_ignored_initial_condition_fails():
+    with pytest.raises(ValueError, match="non-existent"):
+        trim.check_log("Warning : IC on non-existent node - xdut.xbias.vctrl, ignored\n")
+    with pytest.raises(ValueError, match="ngspice"):
+        trim.check_log("Error: unknown subckt: xdut\n")
+    trim.check_log("Note: Starting dynamic gmin stepping\n")
+
+
 def test_exits_nonzero_without_environment(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=tmp_path,
                           env={"PATH": "/usr/bin:/bin"})
