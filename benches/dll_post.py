@@ -9,7 +9,8 @@ import numpy as np
 import wrdata
 
 STARTS = ("fast", "slow")
-COLUMNS = ["time", "v(clk)"] + [f"v(x{start}.{node})" for start in STARTS for node in ("line", "s_8", "xbias_vctrl")]
+TAPS = [f"s_{k}" for k in range(1, 9)]
+COLUMNS = ["time", "v(clk)"] + [f"v(x{start}.{node})" for start in STARTS for node in ["line"] + TAPS + ["xbias_vctrl"]]
 # locked once eight stages stay within 5 ps a stage of their settled mean, which must lie within 5% of the period
 TOLERANCE = 40e-12
 FALSE_LOCK = 0.05
@@ -23,8 +24,10 @@ def read_waves(path):
 def line_delays(waves, start):
     """Delay from each rising edge at the line input to the same edge at tap 8, in s, one value a clock cycle.
 
-    The line is at rest until the clock starts, so the k-th edge at tap 8 after the first input edge is the k-th input
-    edge's own.
+    Each edge is followed tap by tap: odd taps invert, and the edge at a tap is the first one of its direction after the
+    edge at the tap before. A stage slower than half a period swallows the pulse, so a stage that passes it is faster
+    than that and the edge found is its own. Counting edges at tap 8 alone went wrong when the slow end swallowed the
+    first pulses.
     """
     time = waves["time"]
     level = waves["v(clk)"].max() / 2
@@ -33,13 +36,22 @@ def line_delays(waves, start):
     inputs = wrdata.crossings(time, waves[f"v(x{start}.line)"], level)
     if len(inputs) < SETTLED_CYCLES + 2:
         raise ValueError(f"{start}: only {len(inputs)} edges at the line input")
-    outputs = wrdata.crossings(time, waves[f"v(x{start}.s_8)"], level)
-    outputs = outputs[outputs > inputs[0]]
-    count = min(len(inputs), len(outputs))
-    if count < SETTLED_CYCLES + 2:
-        raise ValueError(f"{start}: only {count} edges reach tap 8")
+    taps = [wrdata.crossings(time, waves[f"v(x{start}.{tap})"], level, rising=index % 2 == 1)
+            for index, tap in enumerate(TAPS)]
+    delays = []
+    for edge in inputs:
+        at = edge
+        for tap in taps:
+            later = tap[tap > at]
+            if not len(later):
+                break
+            at = later[0]
+        else:
+            delays.append(at - edge)
+    if len(delays) < SETTLED_CYCLES + 2:
+        raise ValueError(f"{start}: only {len(delays)} edges reach tap 8")
     clocks = wrdata.crossings(time, waves["v(clk)"], level)
-    return outputs[:count] - inputs[:count], float(np.median(np.diff(clocks)))
+    return np.array(delays), float(np.median(np.diff(clocks)))
 
 
 def lock_figures(delays, period):

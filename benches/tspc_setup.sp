@@ -27,25 +27,25 @@ xwck1 ck_rise 0 cparasitic c=3f
 xwck2 ck_fall 0 cparasitic c=3f
 xwck3 ck_idle 0 cparasitic c=3f
 
-* d drivers, the two buffer inverters of a delay stage
+* d drivers, the two buffer inverters of a delay stage (0.9u/0.3u and 1.8u/0.9u)
 vdrise drise_src 0 pwl(0 0 {t_test-lead_rise} 0 {t_test-lead_rise+100p} {vdd})
 vdfall dfall_src 0 pwl(0 {vdd} {t_test-lead_fall} {vdd} {t_test-lead_fall+100p} 0)
-xmdr1p drise_b drise_src vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmdr1n drise_b drise_src 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdr2p d_rise drise_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmdr2n d_rise drise_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmdf1p dfall_b dfall_src vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmdf1n dfall_b dfall_src 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdf2p d_fall dfall_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmdf2n d_fall dfall_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmdr1p drise_b drise_src vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xmdr1n drise_b drise_src 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmdr2p d_rise drise_b vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xmdr2n d_rise drise_b 0 0 sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xmdf1p dfall_b dfall_src vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xmdf1n dfall_b dfall_src 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmdf2p d_fall dfall_b vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xmdf2n d_fall dfall_b 0 0 sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* tap loads, the input of the next stage and the tap wire
-xmnextrp next_rise d_rise vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmnextrn next_rise d_rise 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmnextfp next_fall d_fall vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmnextfn next_fall d_fall 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xws_rise d_rise 0 cparasitic c=1.5f
-xws_fall d_fall 0 cparasitic c=1.5f
+* tap loads, the next stage's switches and the tap wire, about 10 fF in the extracted core
+xmnextrp next_rise d_rise vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmnextrn next_rise d_rise 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmnextfp next_fall d_fall vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmnextfn next_fall d_fall 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xws_rise d_rise 0 cparasitic c=10f
+xws_fall d_fall 0 cparasitic c=10f
 
 * flip-flops under test and their capture register inputs
 .include ../ip/tspc_ff.spice

@@ -232,25 +232,92 @@ Trim range
    to 520 ps. The trim is listed as trim_range until the line has its range back (see below).
 
 Range lost after extraction
-   The extracted core carries about 10 fF of wire on every tap, where the schematic estimated
-   1.5 fF, and the stage's 0.6u/0.3u output inverter is slow into it. At ss_cold and ss_hot the loop
-   runs to the fast end of its range and eight stages still take 6.9 and 6.5 ns (start-up bench,
-   extracted, both starts), against 3.7 ns at the fast end on the schematic, and at tt 4.15 ns. A stronger output
-   inverter and a larger top of the control range are the next step; lsb, dnl and the loop's own
-   rows are listed until then.
+   The extracted core carries about 10 fF of wire on every tap and 4 fF on every ramp node, where
+   the schematic estimated 1.5 fF and none. With the first stage (two units, 0.3u/0.15u switches,
+   a 3.8 fF ramp capacitor, 0.45u/0.15u and 0.6u/0.3u buffers) the loop ran to the fast end of its
+   range at ss_cold and ss_hot, and eight stages still took 6.9 and 6.5 ns (start-up bench,
+   extracted), and 4.15 ns at tt.
+
+   An open-loop copy of the line with those loads added by hand (scratch bench, schematic, ss_cold,
+   10 uA in the diode) showed where the time went: 6.62 ns with the first stage, 6.35 ns with
+   buffers three times stronger, 4.34 ns with three units and 0.6u/0.3u switches, 3.71 to 3.99 ns with
+   four units. The narrow switches and the stage current set the fast end there, not the buffers.
+   The stage now has five units (2.5u/0.5u NMOS and 7.5u/0.5u PMOS in five fingers), 1.2u/0.6u
+   switches, a 2.2 fF ramp capacitor, and 0.9u/0.3u and 1.8u/0.9u buffers; the floor current fell
+   from 2.5 to 1.5 uA so that the slow end stays slower than one period at ff_cold.
+
+   On the extracted core with the loop capacitor held at each end (scratch runs, 30 cycles): the
+   fast end is 3.76 ns at ss_cold, 3.48 ns at ss_hot and 2.23 ns at tt, and the slow end 5.99 ns
+   at ff_cold. The ramp capacitor is now about a quarter of its node, the rest being wire, gates and
+   junctions; the loop sets the sum of the eight stages, and the stages share one layout, so the
+   node's make-up bears on the spread between stages and not on the lock.
+
+Slow start and uic
+   Under uic an .ic on the loop capacitor's net does not reach the capacitor: cap_cmim in the kit is
+   a 55 mohm resistor into the capacitor, whose inner node starts at 0 V and pulls the net there
+   at once. The start-up bench's slow-end instance therefore started at the fast end in every
+   earlier run, extracted or not, so no start from the slow end had been shown. The bench now
+   starts from an operating point, during which the .ic holds the net, and so the inner node, at
+   vdd (scratch run at ff_cold: vctrl reads 1.320 V from 0 to 40 ns). At ss_cold that operating
+   point failed in gmin and source stepping and in the transient fallback; with rshunt=1e12 dynamic
+   gmin stepping finds it.
+
+Loop dither with five-unit stages
+   With the five-unit stages and the 0.35 uA fine pump the loop swung by 185 ps peak to peak over
+   eight stages at tt, 70 ps at ss_hot and 348 ps at ff_cold (start-up bench, extracted), where it
+   had dithered by 8 to 12 ps a stage on the schematic before. The bias nodes now carry five times
+   the gate area, about 0.35 pF on nbias and 0.7 pF on pbias, at a lower diode current, so they lag
+   vctrl by several cycles, and at ff_cold little current flows in xmvar, where a step of vctrl
+   moves the line most. The fine sources are now six times longer (about 0.06 uA). At ss_hot the
+   swing fell only from 70 to 51 ps: vctrl ramps one way for about 40 cycles and turns with a jump
+   of 1.4 to 3.3 mV, several fine steps, and the detector's turning point sits 30 ps after one
+   period. The cause of the jumps was not found in this change; dll_dither and dll_phase_error stay
+   listed.
+
+Pairing edges in the start-up bench
+   The start-up bench first paired the k-th edge at tap 8 with the k-th edge at the line input.
+   From the slow end at ss_cold and ss_hot the first pulses were swallowed by stages slower than
+   half a period, so every later pair was 18 (ss_cold) or 5 (ss_hot) periods off and the bench read
+   76 and 24 ns for a locked line. Each edge is now followed tap by tap, which needs all eight taps
+   in the waves, and a test covers a start whose first twelve pulses reach no tap.
+
+Flip-flop decision with sharp tap edges
+   With the stronger stage buffers the tdc bench read alternating bins on the extracted core: 320
+   and 720 ps at tt (dnl 0.58 LSB) and 200 and 840 ps at ss_cold (dnl 1.01 LSB), while the start-up
+   bench showed the stages themselves within 535 and 452 ps at tt and 494 to 513 ps at ss_cold, and a
+   run with the stop toggling showed the same (scratch run, ss_cold, extracted). A sweep of the stop
+   against the taps at ss_cold showed the cause in the flip-flops: a falling tap is read as changed
+   only when it falls about 180 ps before the clock, and a rising tap even when it rises up to about
+   165 ps after the clock. A rising d after the edge still pulls x low through mn1 and stops y from
+   discharging, so q follows the late edge. The tspc_setup bench, with its drivers changed to the new
+   buffers and 10 fF of tap wire, still reads a skew of 6.5 ps at tt and 9.8 ps at ss_cold, because
+   its criterion, q within 10% of its clock-to-q delay, counts a late capture as a failure, while
+   the tdc reads the settled q. A scratch sweep of the schematic flip-flop's decision point gave 60
+   and 33 ps of lead at tt and 41 and 158 ps at ss_cold; a 0.8u evaluate stack with a 0.6u-long mn1
+   gave 131 and 158 ps at ss_cold but 147 and 76 ps at tt.
+
+   The input stage's pull-down now passes through mn1b, gated by a local inverted clock, so a rising
+   d cannot reach x once the clock has risen. With mn1b and mn1 alone (0.3u each) the bench read 21.7,
+   41.1, 19.5 and 28.0 ps at tt, ss_cold, ss_hot and ff_cold: the falling side stayed slow at
+   ss_cold, where a partly risen x discharges y slowly. Wider input devices (mp1 1.5u, mn1 0.5u,
+   mn1b 0.6u) and a 0.6u evaluate stack read 4.0, 24.2, 21.6 and 7.4 ps (tspc_setup bench,
+   schematic). Stronger or weaker clock inverters, a wider mp1 alone and a narrower mn1 alone each
+   moved all four corners the same way and left ss_cold 40 to 70 ps apart from the others.
 
 Operating point with the loop
    The operating point of tdc_core with its loop fails gmin and source stepping, and ngspice's
    transient fallback then drops the .ic on the loop capacitor (start-up bench, both instances
-   started from the same state). The start-up, tdc and trim benches start from 0 V with uic and the
-   loop capacitor given, which is the power-up state. The whole bench keeps its operating point and
-   waits 100 cycles before the first start.
+   started from the same state). The tdc and trim benches start from 0 V with uic, which is the
+   power-up state and leaves the loop capacitor at 0 V. The start-up bench now starts from an
+   operating point with rshunt (see "Slow start and uic"); there the .ic held through the transient
+   fallback at ff_cold. The whole bench keeps its operating point and waits 100 cycles before the
+   first start.
 
    On the extracted core the loop capacitor is the flat net xbias_vctrl, and ngspice ignored the
    schematic's name with a warning. In the first clean-clone CI run the whole bench at ff_cold then
    started from its own operating point and read both codes about 1 ns late (time_error_lsb 2.22),
    and the fine codes read as if the line ran far faster than at lock. Every bench now names the
-   capacitor both ways.
+   capacitor as in the flat extracted netlist.
 
 Integration step
    At a 50 ps maximum step the line showed up to 240 ps peak-to-peak period error at tap 7 whenever

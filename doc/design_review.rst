@@ -171,25 +171,36 @@ schematic or the extracted tdc_core was simulated.
      - high
      - A stage with a cap_cmim ramp and equal starving currents, biased by a delay-locked loop
        (see V1).
-     - Tdc bench on the schematic: lsb 497 ps and dnl 0.126 LSB at tt, 491 ps and 0.221 LSB at
-       ss_cold, where the first cut lost the line. On the extracted core: the loop stays at the fast end at ss_cold and ss_hot with eight stages at
-       6.9 and 6.5 ns (start-up bench, extracted), so lsb and dnl miss there and are listed; at tt
-       the interior stages take 518.5 to 522 ps (trim search, extracted).
+     - Tdc bench on the schematic of the first locked stage: lsb 497 ps and dnl 0.126 LSB at tt,
+       491 ps and 0.221 LSB at ss_cold. Extracted, that stage left the loop at the fast end at
+       ss_cold and ss_hot (6.9 and 6.5 ns for eight stages). The stage now has five units, wider
+       switches and buffers; extracted, the fast end is 3.76 ns at ss_cold and the slow end 5.99 ns
+       at ff_cold (scratch runs with the loop capacitor held), and the start-up bench locks from both
+       ends at ss_cold and ss_hot in 158 and 151 cycles. Tdc bench, extracted (scratch): lsb 480 ps
+       at tt and 457 ps at ss_cold, dnl 0.58 and 1.01 LSB with the earlier flip-flop, whose decision
+       skew made the bins alternate (see F3); the figures with the changed flip-flop are in the
+       README.
    * - F2
      - Weak-inversion starving devices made dnl_mismatch 0.56 LSB in sample 7, with stage delays
        from 233 to 579 ps.
      - high
-     - Starving devices at gm/Id near 8, two units of 0.5u/0.5u (NMOS) and 1.5u/0.5u (PMOS).
-     - dnl_mismatch was not measured in this change: the CI run was stopped before its tdc runs
-       finished, and they are left to the next CI run.
+     - Starving devices at gm/Id near 8, now five units of 0.5u/0.5u (NMOS) and 1.5u/0.5u (PMOS).
+     - The five-unit stage has 2.5 times the device area of the first locked one. dnl_mismatch's
+       figures from the CI run of this change are in the README.
    * - F3
      - A falling tap needed about 100 ps more setup than a rising one.
      - medium
      - TSPC input stage balanced (mp2 2.5 um, mn1 at l=0.3u), checked by the tspc_setup bench and a
        row of the project's own (30 ps).
-     - tspc_setup bench, CI: 11.8 ps (tt), 17.0 (ss_hot), 14.8 (ss_cold), 3.3 (ff_cold), against 84 to
-       149 ps before. The planted fault (the clocked pmos back at 0.6 um) reads 76.2 ps at tt
-       (scratch run on a patched copy).
+     - tspc_setup bench, CI of the earlier stage: 11.8 ps (tt), 17.0 (ss_hot), 14.8 (ss_cold), 3.3
+       (ff_cold), against 84 to 149 ps before. That flip-flop read a rising tap up to 165 ps after
+       its clock on the extracted core at ss_cold once the stage buffers were strengthened, which the
+       bench's criterion (q within 10% of its clock-to-q delay) did not show, and the tdc bins
+       alternated by about 320 ps there. The input stage now has a clocked pull-down (design notes,
+       "Flip-flop decision with sharp tap edges"); the bench, with the new stage buffers as drivers
+       and 10 fF of tap wire, reads 4.0 (tt), 24.2 (ss_cold), 21.6 (ss_hot) and 7.4 ps (ff_cold),
+       schematic. The planted fault (the clocked pmos at 0.6 um) reads 58.6, 32.8, 102.2 and 33.9 ps
+       (scratch runs on a patched copy).
    * - F4
      - Comparator input noise 215 uV rms at 125 C.
      - high
@@ -200,9 +211,10 @@ schematic or the extracted tdc_core was simulated.
        divider.
      - medium
      - Power bench by phases, every block on transistors in each phase.
-     - Power bench by phases, CI: 339.3 uW at tt (analog 207.9, control 131.5), missed and listed.
-       The analog part grew by 127 uW with the always-running line, its extracted tap wires, the
-       sampling clock and trim units, and six detector flip-flops.
+     - Power bench by phases: 339.3 uW at tt with the first locked stage (CI of 2e9adc4), and
+       427.9 uW with the five-unit stage (scratch, extracted), missed and listed. The line runs
+       whenever the block is powered, and its power is the charge of its nodes each period: the
+       wider stage, its buffers, the extracted tap wires, the sampling clock and its trim units.
    * - F6
      - CI took 35 minutes on 8 cores and about 200 CPU-minutes; a whole run took 10 minutes.
      - medium

@@ -5,8 +5,9 @@
 xmib ib ib vdd vdd sg13_lv_pmos w=2u l=1u ng=4 as=0.34p ad=0.34p ps=3.36u pd=3.36u
 
 * stage current
-* a fixed 2.5 uA floor, so that eight stages stay slower than one period at ff, -40 C
-xmfloor nbias ib vdd vdd sg13_lv_pmos w=2.5u l=1u ng=5 as=0.425p ad=0.425p ps=4.2u pd=4.2u
+* a fixed 1.5 uA floor, so that eight stages stay slower than one period at ff, -40 C (about 6 ns there
+* with the wire loads); 2.5 uA was too fast once the stage had five units
+xmfloor nbias ib vdd vdd sg13_lv_pmos w=1.5u l=1u ng=3 as=0.255p ad=0.255p ps=2.52u pd=2.52u
 * up to 12 uA more through xmvar, whose gate is the loop capacitor
 * 12 uA, so that eight stages reach one period at ss, -40 C; the detector captures up to 4T, so a faster end is safe
 xmlimit lim ib vdd vdd sg13_lv_pmos w=12u l=1u ng=24 as=2.04p ad=2.04p ps=20.16u pd=20.16u
@@ -16,7 +17,7 @@ xrvar lim var vss rhigh w=0.5u l=7.4u b=0
 xmvar nbias vctrl var vdd sg13_lv_pmos w=3u l=1u ng=2 as=0.51p ad=0.51p ps=4.68u pd=4.68u
 
 * bias diodes
-* one unit of the stage devices each; the stage draws twice the diode current while its ramp moves
+* one unit of the stage devices each; the stage draws five times the diode current while its ramp moves
 xmnd nbias nbias vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnp pbias nbias vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpd pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -91,13 +92,15 @@ xmf7 far_down near mf7 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 xmf8 mf7 ahead vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * charge pump
-* about 0.35 uA for 4 ns moves vctrl by 1.4 mV on 1 pF, roughly 5 to 18 ps of line delay over the corners
-* the fine sources are the mirror units at 1.4 times their length; copies of the bias diodes would kick
+* about 0.06 uA for 4 ns moves vctrl by 0.24 mV on 1 pF. With five-unit stages the bias nodes lag vctrl
+* by about three cycles, so a bang-bang loop swings over some eight pump steps; at 0.35 uA that was 23 ps a
+* stage at tt and 43 at ff, -40 C, where little current flows in xmvar (start-up bench, extracted)
+* the fine sources are the mirror units at six times their length; copies of the bias diodes would kick
 * pbias and nbias each time the pump turns
-xmup_src up_src ib vdd vdd sg13_lv_pmos w=0.5u l=1.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmup_src up_src ib vdd vdd sg13_lv_pmos w=0.5u l=8.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmup_sw vctrl slow_n up_src vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmdn_sw vctrl slow_n dn_src vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdn_src dn_src nsink vss vss sg13_lv_nmos w=0.5u l=1.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdn_src dn_src nsink vss vss sg13_lv_nmos w=0.5u l=8.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmfup_src fup_src ib vdd vdd sg13_lv_pmos w=2u l=1u ng=4 as=0.34p ad=0.34p ps=3.36u pd=3.36u
 xmfup_sw vctrl far_up_n fup_src vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmfdn_sw vctrl far_down fdn_src vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

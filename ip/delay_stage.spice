@@ -1,25 +1,27 @@
 .subckt delay_stage vdd vss in out pbias nbias
 
 * starving devices
-* two units of the bias diodes, 7 to 15 uA at lock over the corners
-* l=0.5u keeps their drains small: charge shared from hp or hn jumps the ramp by c(hp)/c(ramp) x vdd at each edge
-xmps hp pbias vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2 as=0.51p ad=0.255p ps=4.68u pd=1.84u
-xmns hn nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=2 as=0.17p ad=0.085p ps=2.68u pd=1.34u
+* five units of the bias diodes, so that 10 uA of diode current at ss, -40 C gives 50 uA a stage and eight
+* stages reach one period with the extracted loads; l=0.5u for matching at a short drain
+xmps hp pbias vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=5 as=1.08p ad=1.08p ps=5.94u pd=5.94u
+xmns hn nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=5 as=0.36p ad=0.36p ps=2.94u pd=2.94u
 
 * switches
-* minimum size, next to the ramp, so that only their junctions share charge with it
-xmp ramp in hp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn ramp in hn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 1.2u and 0.6u, so that at ss, -40 C they pass the 50 uA with little drop; narrower ones set the
+* fast end there and left the line a period short of range
+xmp ramp in hp vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmn ramp in hn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ramp capacitor
-* 3.8 fF, about 70% of the node, so the delay goes as C x vdd / 2I
-xcramp ramp vss cap_cmim w=1.6u l=1.6u
+* 2.2 fF, with about 4 fF of wire and 2 fF of gates and junctions; a 1.6u plate made the fast end at
+* ss, -40 C only 8% faster than one period
+xcramp ramp vss cap_cmim w=1.2u l=1.2u
 
 * output buffer
-* the first inverter trips a little below vdd/2, so a falling ramp takes 6 to 27% longer than a rising one
-xmp1 ramp_b ramp vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xmn1 ramp_b ramp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* drives the next stage, one flip-flop and the tap wire
-xmp2 out ramp_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmn2 out ramp_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the first inverter at three to one trips near vdd/2
+xmp1 ramp_b ramp vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xmn1 ramp_b ramp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* drives the next stage's switches, two flip-flop inputs and about 9 fF of tap wire
+xmp2 out ramp_b vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xmn2 out ramp_b vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 .ends delay_stage

@@ -6,11 +6,12 @@
 
 * clock buffer
 * the line and its loop run whenever the block is powered, so line_en gates only the stop tree
-* 0.6u/0.3u, the line input carries one stage's switches and about 6 fF of wire
+* the line input carries one stage's switches (1.2u and 0.6u) and about 6 fF of wire, two thirds of a
+* stage output's load, so its 1.2u/0.6u inverter gives about the edge of a stage's 1.8u/0.9u one
 xmg1 clk_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmg2 clk_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmg5 line clk_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmg6 line clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmg5 line clk_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmg6 line clk_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * bias
 xbias vdd vss ib clk s_2 s_4 s_5 s_7 s_8 s_9 trim0 trim1 trim2 pbias nbias delay_bias
@@ -56,10 +57,10 @@ xffdummy vdd vss s_9 ck_3 q_dummy tspc_ff
 * tap loads
 * the phase detector samples taps 2, 4, 5, 7 and 8, so the other taps carry the same gate load
 * gate-only copies of a flip-flop's d input
-xmload1p vdd s_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmload1n vss s_1 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmload3p vdd s_3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmload3n vss s_3 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmload6p vdd s_6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmload6n vss s_6 vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmload1p vdd s_1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmload1n vss s_1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmload3p vdd s_3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmload3n vss s_3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmload6p vdd s_6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmload6n vss s_6 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends tdc_core

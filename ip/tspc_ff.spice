@@ -1,21 +1,30 @@
 .subckt tspc_ff vdd vss d clk q
 
-* input stage, follows d while clk is low
-* a falling d must lift x through the pmos stack before the clock edge shuts mp2, while a rising d can
-* still pull x low after the edge, so the stage is balanced by delaying the rising side (tspc_setup bench)
-* kept at 0.6u, the delay line drives d and carries a dummy load equal to it
-xmp1 x1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* wide, its charge on the rising clock edge lifts x and holds off a late rising d, in step with the slow corners
+* local inverted clock for the input stage's pull-down
+* minimum size, it loads only the gate of mn1b
+xmib_p clk_b clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmib_n clk_b clk vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* input stage, follows d while clk is low and holds x while clk is high
+* without mn1b a rising d after the clock edge still pulled x low and stopped y from discharging, so the
+* flip-flop read a rising tap up to 165 ps after its clock (tdc bench, extracted, ss, -40 C)
+* 1.5u, so that a falling d lifts x through the pmos stack in step with the nmos side at ss, -40 C
+xmp1 x1 d vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* wide, so that the stack's clocked half adds little to the d side
 xmp2 x clk x1 vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* long, so that x falls slowly enough to meet the falling side at tt and ff
-xmn1 x d vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.6u and 0.5u, with mp1 and the evaluate stack, put the rising and the falling setup within 25 ps of
+* each other at tt, ss and ff (tspc_setup bench, schematic); the delay line drives d and carries a dummy
+* load equal to mp1 and mn1
+xmn1b x clk_b xn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn1 xn d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * precharge and evaluate
 * minimum precharge pmos, only y's junction and the clock load count
 xmp3 y clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* nmos stack wider than the precharge pmos, holds y low against leakage while clk is high
-xmn2 y x y1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn3 y1 clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.6u, a fast evaluation, so that a partly risen x still discharges y at ss, -40 C; 0.3u left the
+* falling setup 48 ps longer than the rising one there
+xmn2 y x y1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn3 y1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * output stage
 * 0.3u, sets the clock-to-q delay together with the output inverter

@@ -274,9 +274,11 @@ def tspc_ff(drawing, only=None):
     # the input pair sits at the right end, next to the tap, to keep the d track short
     sizes = [
         # name, kind, w, l, ng, drain, gate, source
-        ('mn3', 'nmos', '0.3u', '0.13u', 1, 'y1', 'clk', 'vss'),
+        ('mib_n', 'nmos', '0.15u', '0.13u', 1, 'clk_b', 'clk', 'vss'),
+        ('mib_p', 'pmos', '0.3u', '0.13u', 1, 'clk_b', 'clk', 'vdd'),
+        ('mn3', 'nmos', '0.6u', '0.13u', 1, 'y1', 'clk', 'vss'),
         ('mp3', 'pmos', '0.15u', '0.13u', 1, 'y', 'clk', 'vdd'),
-        ('mn2', 'nmos', '0.3u', '0.13u', 1, 'y', 'x', 'y1'),
+        ('mn2', 'nmos', '0.6u', '0.13u', 1, 'y', 'x', 'y1'),
         ('mn5', 'nmos', '0.3u', '0.13u', 1, 'q1', 'y', 'vss'),
         ('mp4', 'pmos', '0.3u', '0.13u', 1, 'qb', 'y', 'vdd'),
         ('mn4', 'nmos', '0.15u', '0.13u', 1, 'qb', 'clk', 'q1'),
@@ -284,10 +286,11 @@ def tspc_ff(drawing, only=None):
         ('mn6', 'nmos', '0.15u', '0.13u', 1, 'q', 'qb', 'vss'),
         # two fingers, because a well as tall as one 2.5u finger grows an nBuLay narrower than NBL.a allows
         ('mp2', 'pmos', '2.5u', '0.13u', 2, 'x', 'clk', 'x1'),
-        ('mn1', 'nmos', '0.15u', '0.3u', 1, 'x', 'd', 'vss'),
-        ('mp1', 'pmos', '0.6u', '0.13u', 1, 'x1', 'd', 'vdd'),
+        ('mn1b', 'nmos', '0.6u', '0.13u', 1, 'x', 'clk_b', 'xn'),
+        ('mn1', 'nmos', '0.5u', '0.13u', 1, 'xn', 'd', 'vss'),
+        ('mp1', 'pmos', '1.5u', '0.13u', 1, 'x1', 'd', 'vdd'),
     ]
-    tracks = ['y1', 'clk', 'y', 'q1', 'qb', 'q', 'x', 'x1', 'd']
+    tracks = ['y1', 'clk', 'clk_b', 'y', 'q1', 'qb', 'q', 'x', 'xn', 'x1', 'd']
     name = 'tspc_ff' if only is None else 'tap_load'
     return RowCell(drawing, name, sizes, tracks, ports=['d', 'clk', 'q'], only=only)
 
@@ -300,16 +303,16 @@ def tap_load(drawing):
 
 def delay_stage(drawing):
     sizes = [
-        ('mns', 'nmos', '1u', '0.5u', 2, 'hn', 'nbias', 'vss'),
-        ('mn', 'nmos', '0.15u', '0.13u', 1, 'ramp', 'in', 'hn'),
-        ('mp', 'pmos', '0.3u', '0.13u', 1, 'ramp', 'in', 'hp'),
-        ('mps', 'pmos', '3u', '0.5u', 2, 'hp', 'pbias', 'vdd'),
-        ('mn1', 'nmos', '0.15u', '0.13u', 1, 'ramp_b', 'ramp', 'vss'),
-        ('mp1', 'pmos', '0.45u', '0.13u', 1, 'ramp_b', 'ramp', 'vdd'),
-        ('mn2', 'nmos', '0.3u', '0.13u', 1, 'out', 'ramp_b', 'vss'),
-        ('mp2', 'pmos', '0.6u', '0.13u', 1, 'out', 'ramp_b', 'vdd'),
+        ('mns', 'nmos', '2.5u', '0.5u', 5, 'hn', 'nbias', 'vss'),
+        ('mn', 'nmos', '0.6u', '0.13u', 1, 'ramp', 'in', 'hn'),
+        ('mp', 'pmos', '1.2u', '0.13u', 1, 'ramp', 'in', 'hp'),
+        ('mps', 'pmos', '7.5u', '0.5u', 5, 'hp', 'pbias', 'vdd'),
+        ('mn1', 'nmos', '0.3u', '0.13u', 1, 'ramp_b', 'ramp', 'vss'),
+        ('mp1', 'pmos', '0.9u', '0.13u', 1, 'ramp_b', 'ramp', 'vdd'),
+        ('mn2', 'nmos', '0.9u', '0.13u', 1, 'out', 'ramp_b', 'vss'),
+        ('mp2', 'pmos', '1.8u', '0.13u', 1, 'out', 'ramp_b', 'vdd'),
     ]
-    caps = [('cramp', '1.6u', '1.6u', 'ramp', 'vss')]
+    caps = [('cramp', '1.2u', '1.2u', 'ramp', 'vss')]
     tracks = ['nbias', 'hn', 'in', 'ramp', 'hp', 'ramp_b', 'out', 'pbias']
     return RowCell(drawing, 'delay_stage', sizes, tracks, ports=['in', 'out', 'pbias', 'nbias'],
                    buses=['pbias', 'nbias'], caps=caps)
@@ -319,8 +322,8 @@ def clock_buffer(drawing, slots, pmos_height):
     sizes = [
         ('mg2', 'nmos', '0.3u', '0.13u', 1, 'clk_n', 'clk', 'vss'),
         ('mg1', 'pmos', '0.6u', '0.13u', 1, 'clk_n', 'clk', 'vdd'),
-        ('mg6', 'nmos', '0.3u', '0.13u', 1, 'line', 'clk_n', 'vss'),
-        ('mg5', 'pmos', '0.6u', '0.13u', 1, 'line', 'clk_n', 'vdd'),
+        ('mg6', 'nmos', '0.6u', '0.13u', 1, 'line', 'clk_n', 'vss'),
+        ('mg5', 'pmos', '1.2u', '0.13u', 1, 'line', 'clk_n', 'vdd'),
     ]
     tracks = ['clk', 'clk_n', 'line']
     # padded to the flip-flop's tracks, so that both share the row's rails
@@ -380,7 +383,7 @@ def bias_limit(drawing):
 def bias_mirror(drawing):
     sizes = [
         ('mib', 'pmos', '2u', '1u', 4, 'ib', 'ib', 'vdd'),
-        ('mfloor', 'pmos', '2.5u', '1u', 5, 'nbias', 'ib', 'vdd'),
+        ('mfloor', 'pmos', '1.5u', '1u', 3, 'nbias', 'ib', 'vdd'),
         ('mvar', 'pmos', '3u', '1u', 2, 'nbias', 'vctrl', 'var'),
         ('mnd', 'nmos', '0.5u', '0.5u', 1, 'nbias', 'nbias', 'vss'),
         ('mnp', 'nmos', '0.5u', '0.5u', 1, 'pbias', 'nbias', 'vss'),
@@ -392,10 +395,6 @@ def bias_mirror(drawing):
 
 def bias_pump(drawing):
     sizes = [
-        ('mup_src', 'pmos', '0.5u', '1.4u', 1, 'up_src', 'ib', 'vdd'),
-        ('mup_sw', 'pmos', '0.3u', '0.13u', 1, 'vctrl', 'slow_n', 'up_src'),
-        ('mdn_sw', 'nmos', '0.15u', '0.13u', 1, 'vctrl', 'slow_n', 'dn_src'),
-        ('mdn_src', 'nmos', '0.5u', '1.4u', 1, 'dn_src', 'nsink', 'vss'),
         ('mfup_src', 'pmos', '2u', '1u', 4, 'fup_src', 'ib', 'vdd'),
         ('mfup_sw', 'pmos', '0.3u', '0.13u', 1, 'vctrl', 'far_up_n', 'fup_src'),
         ('mfdn_sw', 'nmos', '0.15u', '0.13u', 1, 'vctrl', 'far_down', 'fdn_src'),
@@ -403,9 +402,22 @@ def bias_pump(drawing):
         ('msink_src', 'pmos', '0.5u', '1u', 1, 'nsink', 'ib', 'vdd'),
         ('msink', 'nmos', '0.5u', '1u', 1, 'nsink', 'nsink', 'vss'),
     ]
-    tracks = ['dn_src', 'fdn_src', 'nsink', 'far_down', 'vctrl', 'slow_n', 'far_up_n', 'up_src', 'fup_src', 'ib']
-    ports = ['ib', 'vctrl', 'slow_n', 'far_up_n', 'far_down']
+    tracks = ['fdn_src', 'nsink', 'far_down', 'vctrl', 'far_up_n', 'fup_src', 'ib']
+    ports = ['ib', 'vctrl', 'far_up_n', 'far_down', 'nsink']
     return RowCell(drawing, 'bias_pump', sizes, tracks, ports=ports, buses=ports)
+
+
+def bias_fine_pump(drawing):
+    # the long fine sources in a row of their own, which keeps each row within reach of its end ties
+    sizes = [
+        ('mup_src', 'pmos', '0.5u', '8.4u', 1, 'up_src', 'ib', 'vdd'),
+        ('mup_sw', 'pmos', '0.3u', '0.13u', 1, 'vctrl', 'slow_n', 'up_src'),
+        ('mdn_sw', 'nmos', '0.15u', '0.13u', 1, 'vctrl', 'slow_n', 'dn_src'),
+        ('mdn_src', 'nmos', '0.5u', '8.4u', 1, 'dn_src', 'nsink', 'vss'),
+    ]
+    tracks = ['dn_src', 'nsink', 'vctrl', 'slow_n', 'up_src', 'ib']
+    ports = ['ib', 'vctrl', 'slow_n', 'nsink']
+    return RowCell(drawing, 'bias_fine_pump', sizes, tracks, ports=ports, buses=ports)
 
 
 def bias_detector(drawing):
@@ -658,12 +670,12 @@ def tdc_core(drawing):
 
     # delay_bias: cells stacked at the line's end, their nets on Metal3 spines between line and cells
     spine_nets = ['nbias', 'pbias'] + list(level_nets) + ['trim0', 'trim1', 'trim2', 'ib', 'var', 'vctrl', 'slow_n',
-                                                         'far_up_n', 'far_down', 'near', 'far', 'ahead']
+                                                         'far_up_n', 'far_down', 'near', 'far', 'ahead', 'nsink']
     spines = Spines(drawing, top, bias_x, spine_nets)
     cells_x = snap(spines.right + 1.0)
     # the sampling clock cell goes on top, clear of the capacitors' Metal4 wires, which would short to its stacks
-    stack = [bias_limit(drawing), bias_mirror(drawing), bias_pump(drawing), bias_detector(drawing),
-             bias_steer(drawing), bias_sample(drawing)]
+    stack = [bias_limit(drawing), bias_mirror(drawing), bias_pump(drawing), bias_fine_pump(drawing),
+             bias_detector(drawing), bias_steer(drawing), bias_sample(drawing)]
     y = root_y
     placed = []
     for row in stack:
@@ -735,8 +747,8 @@ def label(drawing, cell, pins):
 CELLS = {'tspc_ff': tspc_ff, 'tap_load': tap_load, 'delay_stage': delay_stage,
          'clock_buffer': lambda drawing: clock_buffer(drawing, 9, 1.25), 'stop_root': stop_root,
          'stop_inverter': stop_inverter, 'bias_sample': bias_sample, 'bias_limit': bias_limit,
-         'bias_mirror': bias_mirror, 'bias_pump': bias_pump, 'bias_detector': bias_detector,
-         'bias_steer': bias_steer}
+         'bias_mirror': bias_mirror, 'bias_pump': bias_pump, 'bias_fine_pump': bias_fine_pump,
+         'bias_detector': bias_detector, 'bias_steer': bias_steer}
 
 
 def main():

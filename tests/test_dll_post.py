@@ -28,15 +28,24 @@ def square(time, edges, ramp=100e-12):
     return VDD * level
 
 
-def write_waves(folder, fast, slow, cycles=160):
-    """Line delays in s for the fast and the slow start, each a function of the cycle index."""
+def write_waves(folder, fast, slow, cycles=160, stalled=0):
+    """Line delays in s for the fast and the slow start, each a function of the cycle index.
+
+    Each stage takes an eighth of the delay and odd taps invert. The first `stalled` input pulses of the slow start
+    reach no tap, as when the slow end swallows them.
+    """
     time = np.arange(0, FIRST_EDGE + (cycles + 2) * PERIOD, STEP)
     clock_edges = FIRST_EDGE + PERIOD * np.arange(cycles)
     columns = [time, square(time, clock_edges)]
-    for delay in (fast, slow):
+    for delay, skip in ((fast, 0), (slow, stalled)):
         inputs = clock_edges + BUFFER
-        outputs = inputs + np.array([delay(k) for k in range(cycles)])
-        columns += [square(time, inputs), square(time, outputs), np.full_like(time, 0.5)]
+        delays = np.array([delay(k) for k in range(cycles)])
+        columns.append(square(time, inputs))
+        for stage in range(1, 9):
+            edges = (inputs + delays * stage / 8)[skip:]
+            wave = square(time, edges)
+            columns.append(VDD - wave if stage % 2 else wave)
+        columns.append(np.full_like(time, 0.5))
     path = Path(folder) / "dll_waves.txt"
     np.savetxt(path, np.column_stack(columns), header=" ".join(dll_post.COLUMNS), comments="", fmt="%.6e")
     return path
@@ -73,6 +82,16 @@ def test_worst_start_either_order(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "lock_cycles_slow = 88" in done.stdout
     assert "lock_cycles = 88" in done.stdout
+
+
+def test_swallowed_first_pulses(tmp_path):
+    # the slow start's first 12 pulses reach no tap; counting edges at tap 8 would pair each input with the edge
+    # twelve periods later and call the line unlocked
+    write_waves(tmp_path, approach(2.4e-9, 100), approach(6e-9, 40), stalled=12)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "lock_cycles_slow = 40" in done.stdout
+    assert "phase_error_slow_ps = 0.00" in done.stdout
 
 
 def test_phase_error_sign(tmp_path):
