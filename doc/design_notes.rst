@@ -304,6 +304,15 @@ Flip-flop decision with sharp tap edges
    schematic). Stronger or weaker clock inverters, a wider mp1 alone and a narrower mn1 alone each
    moved all four corners the same way and left ss_cold 40 to 70 ps apart from the others.
 
+   On the extracted core the change narrowed the alternation only a little: the tdc bench reads
+   bins of 360 and 680 ps at tt (dnl 0.48 LSB), 240 and 800 ps at ss_cold (0.73), 240 and 760 ps at
+   ss_hot (0.64) and dnl 0.38 at ff_cold (scratch runs). The schematic flip-flop in the
+   tspc_setup bench does not show a skew of this size at any corner, so the extracted cell or its
+   clock differs from the bench in a way not yet found. The extracted netlist shows 2.8 fF between
+   the clock and clk_b tracks of each flip-flop, which sit side by side, and 0.8 to 1.1 fF between
+   each tap and the next stage's ramp and hn nodes; neither was tried in this change. dnl stays
+   listed.
+
 Operating point with the loop
    The operating point of tdc_core with its loop fails gmin and source stepping, and ngspice's
    transient fallback then drops the .ic on the loop capacitor (start-up bench, both instances

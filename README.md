@@ -23,32 +23,27 @@ kit's device cells and signed off extracted.
 
 ## Results
 
-tdc_core is now simulated from its extracted layout in every bench that holds it. A clean-clone
-`.ci/run` of commit 2e9adc4 was started on 2026-12-25 and stopped before it finished: its tdc runs
-ran past signoff's 30-minute limit on a machine shared with other runs, and its whole runs started
-the loop from the operating point, because the loop capacitor's schematic name does not exist in
-the extracted netlist. Both were then corrected (the tdc bench may take 60 minutes, and every bench
-names the capacitor as in the extracted netlist). The figures below name their run: "CI" is that
-clean-clone run, "scratch" a single `signoff sim` run of the final benches on the extracted core,
-and "schematic" a run with the schematic of tdc_core. Rows that are missed or not built stand in
-signoff/pending with their reasons.
+tdc_core is simulated from its extracted layout in every bench that holds it. A clean-clone
+`.ci/run` of commit c5900cc was started on 2026-12-25 at 20:57; the figures marked "CI" come from
+the runs of it that had finished when this table was written (its whole runs and its tdc runs at
+the four corners). "Scratch" is a single `signoff sim` run of the same netlists, "schematic" a run
+with the schematic of the named cell. Rows that are missed or not built stand in signoff/pending
+with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| whole_typical | 2 LSB | 0.60 LSB (tt, 2.0 pF), loop started from the operating point; 0.61 LSB with the loop started at the fast end (codes 621 and 716, ratio 1.153) | CI; `make conversion` on a fresh clone of 3934cd8 |
-| whole_corners | 2 LSB | 0.33 (ss_hot), 1.13 (ss_cold), **2.22 (ff_cold)** with the loop started from the operating point; 0.76 (ff_cold) with the loop started at the fast end as now | CI; scratch |
-| whole_mismatch (8 samples) | 2 LSB | 0.49 to 1.73 in samples 1 to 5, **3.08 in sample 8**, 6 and 7 not finished, all with the loop started from the operating point; not rerun | CI |
-| conversion_time (4.0 pF) | 1200 ns | 1040 ns (ss_cold), 1044 ns (ss_hot) | CI |
-| inl | 0.2% of span | 0.025 to 0.034% over the four corners | CI |
-| supply | 0.1% of span | 0.0042 (tt) to 0.041% (ss_cold) | CI |
-| power | 300 uW | **339.3 uW (analog 207.9, control 131.5), tt, missed** | CI |
-| lsb | 425 to 575 ps | 497 (tt), 491 (ss_cold) on the schematic; 518.5 to 522 ps at tt extracted, with the loop at the fast end; **not locked at ss_cold and ss_hot extracted (6.9 and 6.5 ns for eight stages), missed** | schematic; trim search; scratch |
-| dnl | 0.5 LSB | 0.126 (tt), 0.221 (ss_cold) on the schematic; **no figure at the slow corners extracted, missed** | schematic |
-| dnl_mismatch (8 samples) | 0.5 LSB | not measured in this change | |
-| tspc_setup_skew (own row) | 30 ps | 11.8 (tt), 17.0 (ss_hot), 14.8 (ss_cold), 3.3 (ff_cold) | CI, schematic of tspc_ff |
-| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | schematic from the fast end: lock in 65 to 110 cycles, dither 8.1 ps (tt) and 12.1 ps (ff_cold), error -0.7 ps (tt) and +53 ps (ss_cold); **extracted: at the fast end of its range at tt (4.15 ns for eight stages) and no lock at ss_cold and ss_hot (6.9 and 6.5 ns)** | schematic; scratch |
-| tdc_core DRC and LVS | clean, match | pass | `signoff run signoff/tdc_core.toml` in the working tree |
-| logic_reset | 0 | 0 | CI, Icarus |
+| whole_typical | 2 LSB | 0.64 LSB (tt, 2.0 pF) | CI |
+| whole_corners | 2 LSB | 0.99 (ss_cold), 1.04 (ss_hot), 0.75 (ff_cold); 1.08 and 1.27 at 4.0 pF | CI |
+| whole_mismatch (8 samples) | 2 LSB | 0.32 to 1.11 LSB | CI |
+| conversion_time (4.0 pF) | 1200 ns | 1040 ns (ss_cold) | scratch |
+| lsb | 425 to 575 ps | 485.7 (tt), 462.9 (ss_cold), 462.9 (ss_hot), 491.4 (ff_cold) | CI; ff_cold scratch |
+| dnl | 0.5 LSB | 0.48 (tt), **0.73 (ss_cold), 0.64 (ss_hot), missed**, 0.38 (ff_cold) | CI; ff_cold scratch |
+| dnl_mismatch (8 samples) | 0.5 LSB | not finished when written; expected to miss with dnl | |
+| power | 300 uW | **427.9 uW at tt, missed** (before the flip-flop change) | scratch |
+| tspc_setup_skew (own row) | 30 ps | 4.0 (tt), 24.2 (ss_cold), 21.6 (ss_hot), 7.4 (ff_cold) | scratch, schematic of tspc_ff |
+| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | lock from both ends in 158 (ss_cold) and 151 cycles (ss_hot), dither 7.8 and 6.4 ps, error +74.8 and +34.2 ps; at tt and ff_cold the loop swings by 127 and 237 ps over eight stages and the bench gives no figure | scratch, before the flip-flop change |
+| tdc_core DRC and LVS | clean, match | pass | `signoff run signoff/tdc_core.toml --only drc,lvs` in the working tree |
+| logic_reset | 0 | 0 | earlier CI, Icarus |
 | noise, model_agreement, logic_bench, flow rows | | not built | signoff/pending |
 
 ## Sign-off
