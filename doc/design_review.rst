@@ -212,7 +212,8 @@ schematic or the extracted tdc_core was simulated.
      - medium
      - Power bench by phases, every block on transistors in each phase.
      - Power bench by phases: 339.3 uW at tt with the first locked stage (CI of 2e9adc4), and
-       427.9 uW with the five-unit stage (scratch, extracted), missed and listed. The line runs
+       427.9 uW with the five-unit stage (scratch, extracted) and 481.6 uW with the changed flip-flop
+       as well (CI run of c5900cc, extracted), missed and listed. The line runs
        whenever the block is powered, and its power is the charge of its nodes each period: the
        wider stage, its buffers, the extracted tap wires, the sampling clock and its trim units.
    * - F6
