@@ -24,10 +24,10 @@ kit's device cells and signed off extracted.
 ## Results
 
 tdc_core is simulated from its extracted layout in every bench that holds it. A clean-clone
-`.ci/run` of commit c5900cc was started on 2026-12-25 at 20:57; the figures marked "CI" come from
-the runs of it that had finished when this table was written (its whole, tspc_setup and tdc runs
-at the four corners, three of the tdc mismatch samples, the start-up bench at three corners and
-the power bench). "Scratch" is a single `signoff sim` run of the same netlists, "schematic" a run
+`.ci/run` of commit c5900cc was started on 2026-12-25 at 20:57. Its `signoff run
+signoff/period_cap.toml` ended SIGNOFF OPEN after 96 minutes of simulation (every failure listed
+in signoff/pending), and the figures marked "CI" come from it; its tdc_core.toml run had not
+finished when this table was written. "Scratch" is a single `signoff sim` run of the same netlists, "schematic" a run
 with the schematic of the named cell. Rows that are missed or not built stand in signoff/pending
 with their reasons.
 
@@ -39,10 +39,10 @@ with their reasons.
 | conversion_time (4.0 pF) | 1200 ns | 1040 ns (ss_cold) | scratch |
 | lsb | 425 to 575 ps | 485.7 (tt), 462.9 (ss_cold), 462.9 (ss_hot), 491.4 (ff_cold) | CI; ff_cold scratch |
 | dnl | 0.5 LSB | 0.48 (tt), **0.73 (ss_cold), 0.64 (ss_hot), missed**, 0.38 (ff_cold) | CI; ff_cold scratch |
-| dnl_mismatch (8 samples) | 0.5 LSB | 0.44 (sample 1), **0.54 (sample 2), missed**, 0.50 (sample 3); samples 4 to 8 not finished when written | CI |
+| dnl_mismatch (8 samples) | 0.5 LSB | 0.42 to 0.50 in five samples, **0.54 (sample 2), 0.60 (sample 7), 0.56 (sample 8), missed** | CI |
 | power | 300 uW | **481.6 uW at tt, missed** | CI |
 | tspc_setup_skew (own row) | 30 ps | 4.0 (tt), 24.2 (ss_cold), 21.6 (ss_hot), 7.4 (ff_cold) | CI, schematic of tspc_ff |
-| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | ss_hot: lock in 189 cycles, **dither 9.7 ps**, error 23.0 ps; ss_cold from the fast end: 52 cycles, 6.8 ps, -3.2 ps; **at tt and at ss_cold from the slow end the loop swings by 113 and 122 ps over eight stages and the bench gives no figure**; ff_cold not finished when written | CI |
+| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | ss_hot: lock in 189 cycles, **dither 9.7 ps**, error 23.0 ps; ss_cold from the fast end: 52 cycles, 6.8 ps, -3.2 ps; **at tt, at ff_cold and at ss_cold from the slow end the loop swings by 113, 229 and 122 ps over eight stages and the bench gives no figure** | CI |
 | tdc_core DRC and LVS | clean, match | pass | `signoff run signoff/tdc_core.toml --only drc,lvs` in the working tree |
 | logic_reset | 0 | 0 | earlier CI, Icarus |
 | noise, model_agreement, logic_bench, flow rows | | not built | signoff/pending |
