@@ -313,6 +313,61 @@ Flip-flop decision with sharp tap edges
    each tap and the next stage's ramp and hn nodes; neither was tried in this change. dnl stays
    listed.
 
+   A sweep of one flip-flop's decision point, the smallest lead of d on the clock at which q settles
+   to the new level, compared the schematic cell with the one cut out of the extracted core, both
+   driven by stage buffers with 8 fF of tap wire and clocked by a copy of the stop tree (scratch
+   run, ss_cold). The schematic cell needed 108 ps for a rising d and 154 ps for a falling one; the
+   extracted cell read a rising d even 41 ps after the clock and needed 220 ps for a falling d, 260
+   ps apart, the size of the alternation in the tdc bench. Taking out the 2.8 fF between the clk and
+   clk_b tracks alone brought the extracted cell to 122 and 225 ps; a clk_b inverter two or four times
+   wider changed nothing. The coupling loads the clock edge inside the cell, and the setups move apart
+   as that edge slows. The cell is now drawn with the clock inverter beside mn1b, the devices on x,
+   x1, xn and clk_b next to one another, and the clk_b track away from clk (0.67 fF left between
+   them). The stop tree is twice as wide at both levels (2u/1u), which brought the schematic cell to
+   111 and 128 ps; the stop toggles once a conversion, so the wider tree costs no standing power. The
+   redrawn extracted cell then needs 89 ps (rising) and 187 ps (falling) at ss_cold and 70 and 97 ps
+   at tt (scratch sweeps), and the tdc bench on the extracted core reads bins of 320 and 680 ps at
+   ss_cold (dnl 0.43 LSB) and 400 to 600 ps at tt (0.24 LSB) (scratch runs). The rest of the
+   falling-d penalty is x's own wiring, about 4 fF more than the schematic.
+
+Hold at ff, 125 C, 1.08 V
+   At this crossing the tspc_hold bench read a q margin of -0.54 V: with clk high, mn1b is off and
+   nothing drives x, and the leakage of mp2 from x1 raised a held low x by about 17 mV/ns, so y
+   discharged and q fell 27 ns into the 40 ns hold (scratch run with the waves of x and y). The
+   other seven corners and crossings hold with 0.54 V or more. A keeper on x, an nmos stack gated by
+   clk and by y or q, held all eight, but every variant moved the setups: gated by y, it shortened the
+   rising setup at ss, -40 C from 171 to 93 or 104 ps (a 1u or a 0.13u-long device on y); gated by q
+   at 0.15u/1u, it ended a rising d's capture early as well (ss_cold skew 44 ps in the tspc_setup
+   bench, and a wider mp1 that brought ss_cold to 25 ps left ff, 125 C, 1.08 V at 38 ps), and in the
+   extracted cell it pulled a high x down before y had
+   discharged, so the cell could no longer capture a low d at ss_cold; at 0.15u/4u q's rising edge
+   coupled through the long gate into x and broke the hold at ff, -40 C. The keeper is not kept.
+   The taps are captured at most 12.3 ns after the stop, within the 27 ns that the cell holds there;
+   the 40 ns target of the plan stays open and is listed.
+
+Fine pump imbalance
+   With the redrawn flip-flops the start-up bench at tt still swung by 114 ps over eight stages:
+   vctrl rose by 0.26 mV a cycle for about 25 cycles and fell back by about 10 mV in 12 (extracted
+   core, scratch run). The operating points of the fine pump alone gave 72 nA up and 156 nA down at
+   tt and 70 and 200 nA at ss, -40 C: the down source, 0.5u/8.4u, was mirrored from a 0.5u/1u diode,
+   and the two lengths do not scale. The down source's gate now comes from a copy of the up source
+   into a diode that is a copy of the down source, so both come from devices of one geometry: 65 to
+   73 nA up and 65 to 85 nA down over the four corners and four crossings and vctrl from 0.2 to 0.9 V
+   (scratch operating points, schematic).
+
+   With the balanced pump the start-up bench still swings at tt, by 112 ps over eight stages: vctrl
+   now oscillates by about 4.5 mV either side with a period of 25 to 37 cycles (extracted, scratch
+   run). The lag is in the bias: pbias carries the gates of five 7.5u/0.5u units in each of ten
+   stages, about 1.6 pF, against one 1.5u/0.5u diode at some 5 uA, a time constant near 30 ns, and
+   the bang-bang loop swings over as many pump steps as that lag holds. The balanced pump also
+   slowed the approach from the slow end, since the down steps are no longer twice the up steps: at
+   ss_hot the slow start was still falling at 0.23 mV a cycle after 1 us, 126 ps from lock. The fast
+   start held eight stages 82 ps short of one period at ss_hot, and at ss_cold it sat 64 to 79 ps
+   short and still moved faster: the detector reads tap 8 with its flip-flop's own setup for a rising
+   d (89 ps in the extracted cell's sweep at ss_cold), which the redrawn cell no longer hides by
+   reading a late rising d. A faster pbias needs more diode current, which
+   the power row cannot spare, and the dll rows stay listed.
+
 Operating point with the loop
    The operating point of tdc_core with its loop fails gmin and source stepping, and ngspice's
    transient fallback then drops the .ic on the loop capacitor (start-up bench, both instances

@@ -92,15 +92,22 @@ xmf7 far_down near mf7 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 xmf8 mf7 ahead vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * charge pump
-* about 0.06 uA for 4 ns moves vctrl by 0.24 mV on 1 pF. With five-unit stages the bias nodes lag vctrl
-* by about three cycles, so a bang-bang loop swings over some eight pump steps; at 0.35 uA that was 23 ps a
+* about 0.07 uA for 4 ns moves vctrl by 0.28 mV on 1 pF. With five-unit stages the bias nodes lag vctrl
+* by several cycles, so a bang-bang loop swings over as many pump steps; at 0.35 uA that was 23 ps a
 * stage at tt and 43 at ff, -40 C, where little current flows in xmvar (start-up bench, extracted)
-* the fine sources are the mirror units at six times their length; copies of the bias diodes would kick
-* pbias and nbias each time the pump turns
+* the up source is a 0.5u unit of the ib mirror at 8.4 times its length, 65 to 73 nA, and the down source
+* a copy of it through xmfref and xmfnd, 65 to 85 nA (operating points at the corners and crossings);
+* copies of the bias diodes would kick pbias and nbias each time the pump turns
 xmup_src up_src ib vdd vdd sg13_lv_pmos w=0.5u l=8.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmup_sw vctrl slow_n up_src vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmdn_sw vctrl slow_n dn_src vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdn_src dn_src nsink vss vss sg13_lv_nmos w=0.5u l=8.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdn_src dn_src nfine vss vss sg13_lv_nmos w=0.5u l=8.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the down source's reference: a copy of xmup_src into a diode that is a copy of xmdn_src, so that both
+* fine currents come from devices of one geometry; mirrored from nsink's 1u diode, the down source gave
+* 156 nA against 72 nA up at tt and 200 against 70 at ss, -40 C (operating points of the pump, scratch),
+* and the loop ramped up for some 25 cycles and fell back in 12, 114 ps over eight stages (start-up bench)
+xmfref nfine ib vdd vdd sg13_lv_pmos w=0.5u l=8.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmfnd nfine nfine vss vss sg13_lv_nmos w=0.5u l=8.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmfup_src fup_src ib vdd vdd sg13_lv_pmos w=2u l=1u ng=4 as=0.34p ad=0.34p ps=3.36u pd=3.36u
 xmfup_sw vctrl far_up_n fup_src vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmfdn_sw vctrl far_down fdn_src vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -31,17 +31,20 @@ xdummy9 vdd vss s_8 s_9 pbias nbias delay_stage
 
 * stop tree
 * a root nand, which holds the flip-flops while line_en is low, into three branch inverters of three clocks each
-* 1u/0.5u at every level, 2:1 for equal edges, each branch drives three clocks and about 19 fF of wire
-xmr1 stop_b stop vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr3 stop_b line_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr2 stop_b stop root vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr4 root line_en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmb1p ck_1 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmb1n ck_1 stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmb2p ck_2 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmb2n ck_2 stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmb3p ck_3 stop_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmb3n ck_3 stop_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2u/1u at every level, 2:1 for equal edges, each branch drives three clocks and about 19 fF of wire;
+* the flip-flops' rising and falling setups move apart as the clock edge slows, and at 1u/0.5u they were
+* 46 ps apart at ss, -40 C against 17 ps at 2u/1u (decision-point sweep of the schematic flip-flop, scratch
+* run); the stop toggles once a conversion, so the wider tree costs no standing power
+xmr1 stop_b stop vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr3 stop_b line_en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr2 stop_b stop root vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr4 root line_en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb1p ck_1 stop_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb1n ck_1 stop_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb2p ck_2 stop_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb2n ck_2 stop_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb3p ck_3 stop_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb3n ck_3 stop_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * flip-flops
 xff1 vdd vss s_1 ck_1 tap_q0 tspc_ff

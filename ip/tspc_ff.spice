@@ -12,9 +12,9 @@ xmib_n clk_b clk vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 xmp1 x1 d vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * wide, so that the stack's clocked half adds little to the d side
 xmp2 x clk x1 vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* 0.6u and 0.5u, with mp1 and the evaluate stack, put the rising and the falling setup within 25 ps of
-* each other at tt, ss and ff (tspc_setup bench, schematic); the delay line drives d and carries a dummy
-* load equal to mp1 and mn1
+* 0.6u and 0.5u, with mp1 and the evaluate stack, put the rising and the falling setup within 30 ps of
+* each other at the four corners (tspc_setup bench, schematic); the delay line drives d, and the taps
+* that no detector flip-flop samples carry a dummy load equal to mp1 and mn1
 xmn1b x clk_b xn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn1 xn d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -271,26 +271,32 @@ class RowCell:
 
 
 def tspc_ff(drawing, only=None):
-    # the input pair sits at the right end, next to the tap, to keep the d track short
+    # the input pair sits at the right end, next to the tap, to keep the d track short; the output stage
+    # at the left end; x, clk_b, xn and x1 each join neighbouring devices, so their tracks are short, and
+    # clk_b's track lies away from clk's. Drawn with the clock inverter at the far left and x running
+    # from mn2 near the left to mn1b, the clk_b track lay beside clk over the whole cell, and the 2.8 fF
+    # between them, with about 4 fF more on x, put a rising and a falling tap's decision points 280 ps
+    # apart at ss, -40 C against 46 ps for the schematic (decision-point sweep of the extracted cell,
+    # scratch run)
     sizes = [
         # name, kind, w, l, ng, drain, gate, source
+        ('mn6', 'nmos', '0.15u', '0.13u', 1, 'q', 'qb', 'vss'),
+        ('mp6', 'pmos', '0.3u', '0.13u', 1, 'q', 'qb', 'vdd'),
+        ('mn4', 'nmos', '0.15u', '0.13u', 1, 'qb', 'clk', 'q1'),
+        ('mp4', 'pmos', '0.3u', '0.13u', 1, 'qb', 'y', 'vdd'),
+        ('mn5', 'nmos', '0.3u', '0.13u', 1, 'q1', 'y', 'vss'),
+        ('mp3', 'pmos', '0.15u', '0.13u', 1, 'y', 'clk', 'vdd'),
+        ('mn3', 'nmos', '0.6u', '0.13u', 1, 'y1', 'clk', 'vss'),
         ('mib_n', 'nmos', '0.15u', '0.13u', 1, 'clk_b', 'clk', 'vss'),
         ('mib_p', 'pmos', '0.3u', '0.13u', 1, 'clk_b', 'clk', 'vdd'),
-        ('mn3', 'nmos', '0.6u', '0.13u', 1, 'y1', 'clk', 'vss'),
-        ('mp3', 'pmos', '0.15u', '0.13u', 1, 'y', 'clk', 'vdd'),
         ('mn2', 'nmos', '0.6u', '0.13u', 1, 'y', 'x', 'y1'),
-        ('mn5', 'nmos', '0.3u', '0.13u', 1, 'q1', 'y', 'vss'),
-        ('mp4', 'pmos', '0.3u', '0.13u', 1, 'qb', 'y', 'vdd'),
-        ('mn4', 'nmos', '0.15u', '0.13u', 1, 'qb', 'clk', 'q1'),
-        ('mp6', 'pmos', '0.3u', '0.13u', 1, 'q', 'qb', 'vdd'),
-        ('mn6', 'nmos', '0.15u', '0.13u', 1, 'q', 'qb', 'vss'),
         # two fingers, because a well as tall as one 2.5u finger grows an nBuLay narrower than NBL.a allows
         ('mp2', 'pmos', '2.5u', '0.13u', 2, 'x', 'clk', 'x1'),
         ('mn1b', 'nmos', '0.6u', '0.13u', 1, 'x', 'clk_b', 'xn'),
         ('mn1', 'nmos', '0.5u', '0.13u', 1, 'xn', 'd', 'vss'),
         ('mp1', 'pmos', '1.5u', '0.13u', 1, 'x1', 'd', 'vdd'),
     ]
-    tracks = ['y1', 'clk', 'clk_b', 'y', 'q1', 'qb', 'q', 'x', 'xn', 'x1', 'd']
+    tracks = ['q', 'qb', 'q1', 'y', 'clk', 'y1', 'x', 'xn', 'x1', 'd', 'clk_b']
     name = 'tspc_ff' if only is None else 'tap_load'
     return RowCell(drawing, name, sizes, tracks, ports=['d', 'clk', 'q'], only=only)
 
@@ -333,10 +339,10 @@ def clock_buffer(drawing, slots, pmos_height):
 
 def stop_root(drawing):
     sizes = [
-        ('mr4', 'nmos', '1u', '0.13u', 1, 'root', 'line_en', 'vss'),
-        ('mr3', 'pmos', '1u', '0.13u', 1, 'stop_b', 'line_en', 'vdd'),
-        ('mr2', 'nmos', '1u', '0.13u', 1, 'stop_b', 'stop', 'root'),
-        ('mr1', 'pmos', '1u', '0.13u', 1, 'stop_b', 'stop', 'vdd'),
+        ('mr4', 'nmos', '2u', '0.13u', 1, 'root', 'line_en', 'vss'),
+        ('mr3', 'pmos', '2u', '0.13u', 1, 'stop_b', 'line_en', 'vdd'),
+        ('mr2', 'nmos', '2u', '0.13u', 1, 'stop_b', 'stop', 'root'),
+        ('mr1', 'pmos', '2u', '0.13u', 1, 'stop_b', 'stop', 'vdd'),
     ]
     tracks = ['line_en', 'root', 'stop', 'stop_b']
     return RowCell(drawing, 'stop_root', sizes, tracks, ports=['stop', 'line_en', 'stop_b'])
@@ -344,8 +350,8 @@ def stop_root(drawing):
 
 def stop_inverter(drawing):
     sizes = [
-        ('mn', 'nmos', '0.5u', '0.13u', 1, 'out', 'in', 'vss'),
-        ('mp', 'pmos', '1u', '0.13u', 1, 'out', 'in', 'vdd'),
+        ('mn', 'nmos', '1u', '0.13u', 1, 'out', 'in', 'vss'),
+        ('mp', 'pmos', '2u', '0.13u', 1, 'out', 'in', 'vdd'),
     ]
     return RowCell(drawing, 'stop_inverter', sizes, ['in', 'out'], ports=['in', 'out'])
 
@@ -403,7 +409,7 @@ def bias_pump(drawing):
         ('msink', 'nmos', '0.5u', '1u', 1, 'nsink', 'nsink', 'vss'),
     ]
     tracks = ['fdn_src', 'nsink', 'far_down', 'vctrl', 'far_up_n', 'fup_src', 'ib']
-    ports = ['ib', 'vctrl', 'far_up_n', 'far_down', 'nsink']
+    ports = ['ib', 'vctrl', 'far_up_n', 'far_down']
     return RowCell(drawing, 'bias_pump', sizes, tracks, ports=ports, buses=ports)
 
 
@@ -413,11 +419,22 @@ def bias_fine_pump(drawing):
         ('mup_src', 'pmos', '0.5u', '8.4u', 1, 'up_src', 'ib', 'vdd'),
         ('mup_sw', 'pmos', '0.3u', '0.13u', 1, 'vctrl', 'slow_n', 'up_src'),
         ('mdn_sw', 'nmos', '0.15u', '0.13u', 1, 'vctrl', 'slow_n', 'dn_src'),
-        ('mdn_src', 'nmos', '0.5u', '8.4u', 1, 'dn_src', 'nsink', 'vss'),
+        ('mdn_src', 'nmos', '0.5u', '8.4u', 1, 'dn_src', 'nfine', 'vss'),
     ]
-    tracks = ['dn_src', 'nsink', 'vctrl', 'slow_n', 'up_src', 'ib']
-    ports = ['ib', 'vctrl', 'slow_n', 'nsink']
+    tracks = ['dn_src', 'nfine', 'vctrl', 'slow_n', 'up_src', 'ib']
+    ports = ['ib', 'vctrl', 'slow_n', 'nfine']
     return RowCell(drawing, 'bias_fine_pump', sizes, tracks, ports=ports, buses=ports)
+
+
+def bias_fine_reference(drawing):
+    # the down source's reference, a copy of mup_src into a copy of mdn_src, in a row of its own as well
+    sizes = [
+        ('mfref', 'pmos', '0.5u', '8.4u', 1, 'nfine', 'ib', 'vdd'),
+        ('mfnd', 'nmos', '0.5u', '8.4u', 1, 'nfine', 'nfine', 'vss'),
+    ]
+    tracks = ['nfine', 'ib']
+    ports = ['ib', 'nfine']
+    return RowCell(drawing, 'bias_fine_reference', sizes, tracks, ports=ports, buses=ports)
 
 
 def bias_detector(drawing):
@@ -670,11 +687,12 @@ def tdc_core(drawing):
 
     # delay_bias: cells stacked at the line's end, their nets on Metal3 spines between line and cells
     spine_nets = ['nbias', 'pbias'] + list(level_nets) + ['trim0', 'trim1', 'trim2', 'ib', 'var', 'vctrl', 'slow_n',
-                                                         'far_up_n', 'far_down', 'near', 'far', 'ahead', 'nsink']
+                                                         'far_up_n', 'far_down', 'near', 'far', 'ahead', 'nfine']
     spines = Spines(drawing, top, bias_x, spine_nets)
     cells_x = snap(spines.right + 1.0)
     # the sampling clock cell goes on top, clear of the capacitors' Metal4 wires, which would short to its stacks
     stack = [bias_limit(drawing), bias_mirror(drawing), bias_pump(drawing), bias_fine_pump(drawing),
+             bias_fine_reference(drawing),
              bias_detector(drawing), bias_steer(drawing), bias_sample(drawing)]
     y = root_y
     placed = []
@@ -748,7 +766,7 @@ CELLS = {'tspc_ff': tspc_ff, 'tap_load': tap_load, 'delay_stage': delay_stage,
          'clock_buffer': lambda drawing: clock_buffer(drawing, 9, 1.25), 'stop_root': stop_root,
          'stop_inverter': stop_inverter, 'bias_sample': bias_sample, 'bias_limit': bias_limit,
          'bias_mirror': bias_mirror, 'bias_pump': bias_pump, 'bias_fine_pump': bias_fine_pump,
-         'bias_detector': bias_detector, 'bias_steer': bias_steer}
+         'bias_fine_reference': bias_fine_reference, 'bias_detector': bias_detector, 'bias_steer': bias_steer}
 
 
 def main():
