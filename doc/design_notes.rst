@@ -328,7 +328,9 @@ Flip-flop decision with sharp tap edges
    redrawn extracted cell then needs 89 ps (rising) and 187 ps (falling) at ss_cold and 70 and 97 ps
    at tt (scratch sweeps), and the tdc bench on the extracted core reads bins of 320 and 680 ps at
    ss_cold (dnl 0.43 LSB) and 400 to 600 ps at tt (0.24 LSB) (scratch runs). The rest of the
-   falling-d penalty is x's own wiring, about 4 fF more than the schematic.
+   falling-d penalty is x's own wiring, about 4 fF more than the schematic. With the balanced fine
+   pump as well, the CI run of 08da073 reads dnl 0.28 (tt), 0.35 (ss_cold), 0.33 (ss_hot) and 0.43
+   LSB (ff_cold), and 0.28 to 0.33 LSB in the eight mismatch samples.
 
 Hold at ff, 125 C, 1.08 V
    At this crossing the tspc_hold bench read a q margin of -0.54 V: with clk high, mn1b is off and

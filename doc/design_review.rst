@@ -68,9 +68,13 @@ extracted yet.
      - Capture on the first rising edge after the synchronised stop (12.3 ns at most), TSPC hold of
        40 ns with d toggling.
      - The sequence test checks the capture edge. The TSPC hold bench (clk high for 40 ns, d at 250
-       MHz) keeps q 0.540 V from the threshold with 7 mV of droop on the held node at ss_hot, and
-       0.540 V with 47 mV of droop at ff, 125 C, 1.08 V. The whole bench does not print the
-       stop-to-capture time yet.
+       MHz) read 0.540 V of q margin at ss_hot and at ff, 125 C, 1.08 V with the first cut's
+       flip-flop. With the clocked pull-down that F3 added, x has no driver while clk is high, and at
+       ff, 125 C, 1.08 V q falls 27 ns into the hold (margin -0.54 V); the four corners and the
+       other three crossings keep 0.54 V or more (scratch runs with the flip-flop of this change,
+       schematic). The capture comes at most 12.3 ns after the stop; the 40 ns target is listed as
+       crossing_tspc_hold, and the keepers tried are in the design notes ("Hold at ff, 125 C, 1.08
+       V"). The whole bench does not print the stop-to-capture time yet.
    * - R6
      - With the trim held from tt, the threshold shift of the device that sets the supply term was
        not budgeted, and the LSB spread reached 17.5% against 15%.
@@ -82,8 +86,9 @@ extracted yet.
        ss_cold (1.08 V, -40 C), a listed miss. The supply term has the wrong sign for the buffered
        stage (604, 503 and 466 ps at 1.08, 1.2 and 1.32 V), and the trim is not monotonic above
        code 5; three recorded attempts at the bias (design notes) did not fix them, and both are
-       listed. The crossings ss -40 C 1.32 V and ff 125 C 1.08 V and the extracted core have not
-       been run.
+       listed. That was the open-loop line; the locked line's tdc bench, extracted, reads 480.0 to
+       485.7 ps at the four crossings (see Crossings) and 474 to 486 ps at the corners (scratch runs
+       of this change).
    * - R7
      - The control's power covered only the smallest free-running set, and the TSPC first stages
        that follow the taps were not counted, so the total reached 332 to 359 uW.
@@ -198,9 +203,16 @@ schematic or the extracted tdc_core was simulated.
        bench's criterion (q within 10% of its clock-to-q delay) did not show, and the tdc bins
        alternated by about 320 ps there. The input stage now has a clocked pull-down (design notes,
        "Flip-flop decision with sharp tap edges"); the bench, with the new stage buffers as drivers
-       and 10 fF of tap wire, reads 4.0 (tt), 24.2 (ss_cold), 21.6 (ss_hot) and 7.4 ps (ff_cold),
-       schematic. The planted fault (the clocked pmos at 0.6 um) reads 58.6, 32.8, 102.2 and 33.9 ps
-       (scratch runs on a patched copy).
+       and 10 fF of tap wire, read 4.0 (tt), 24.2 (ss_cold), 21.6 (ss_hot) and 7.4 ps (ff_cold),
+       schematic. On the extracted core the bins still alternated (dnl 0.73 LSB at ss_cold): a sweep
+       of the extracted cell's decision point traced it to 2.8 fF between the clk and clk_b tracks
+       and the wiring on x. The cell is redrawn with short x and clk_b tracks, and the stop tree is
+       twice as wide; with it the bench reads 1.6 (tt), 24.7 (ss_cold), 7.4 (ss_hot) and 8.9 ps
+       (ff_cold), and 10.7 to 28.3 ps at the four crossings, and the tdc bench on the extracted core
+       reads dnl 0.24 (tt), 0.43 (ss_cold), 0.33 (ss_hot) and 0.43 LSB (ff_cold) (scratch runs of
+       this change; tt and ss_cold before the fine pump was balanced). The planted fault (the
+       clocked pmos at 0.6 um) reads 49.9, 21.0, 38.9 and 29.1 ps at tt, ss_cold, ss_hot and
+       ff_cold (scratch runs on a patched copy).
    * - F4
      - Comparator input noise 215 uV rms at 125 C.
      - high
@@ -224,7 +236,12 @@ schematic or the extracted tdc_core was simulated.
      - Whole bench at tt: 21.9 minutes at reltol 1e-4 and 8.7 at 1e-3 (scratch). Tdc bench: 12.4
        minutes on the schematic, and over 30 minutes on the extracted core on a machine shared with
        other runs, so the clean-clone CI run of 2e9adc4 was stopped unfinished after about 70
-       minutes. The sign-off stage's time and CPU-minutes were not measured; listed as ci_time.
+       minutes. The clean-clone CI run of 08da073, with tdc_core extracted, took 109 minutes and 692
+       CPU-minutes (user and system time of `.ci/run`), on 8 cores that scratch runs shared for
+       about its first 30 minutes; period_cap's spec check took 6466 s, and tdc_core's, on two cores
+       beside it, 4284 s. Single runs there, from deck to log, on the loaded machine: whole at tt 30
+       minutes, tdc at tt 29, power 43 and start-up 19. Far over 30 minutes and 150 CPU-minutes;
+       listed as ci_time.
    * - F7
      - The release-step check read out 5 ns after each release, which includes the ramp slopes.
      - low
@@ -301,7 +318,7 @@ Review of the changed plan
        core.
      - medium
      - As F6.
-     - As F6; the CPU-minutes of a full CI run were not measured in this change.
+     - As F6: 692 CPU-minutes for the clean-clone CI run of 08da073.
    * - V5
      - The free-running set and the new line leave little power for the comparator, loop and
        divider.
@@ -313,29 +330,58 @@ Crossings
 ---------
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's
-ranges, with the tt trim held: ss at -40 C and 1.32 V (ss_cold_hv), ff at 125 C and 1.08 V
-(ff_hot_lv), and ss with bcs passives at 1.08 V, 27 C (ss_bcs) and ff with wcs passives at 1.32 V,
-27 C (ff_wcs). The runs used a scratch configuration that adds these four corners to the project's.
+ranges: ss at -40 C and 1.32 V (ss_cold_hv), ff at 125 C and 1.08 V (ff_hot_lv), and ss with bcs
+passives at 1.08 V, 27 C (ss_bcs) and ff with wcs passives at 1.32 V, 27 C (ff_wcs). The runs used
+a scratch configuration that adds these four corners to the project's, with tdc_core extracted and
+the circuits of commit 08da073; the tdc and start-up benches held trim code 5, the code before that
+commit's trim search, which moved it to 6. The comparator's figures come from an earlier change,
+which left the comparator as it is.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 24 19 19 19 19
 
    * - Bench
      - ss_cold_hv
      - ff_hot_lv
      - ss_bcs
      - ff_wcs
-   * - tspc_setup, skew (limit 30 ps)
-     - 8.6 ps
-     - 7.1 ps
-     - 43.1 ps, missed
-     - 5.5 ps
+   * - ramp, INL at 3.0 pF (limit 0.2 %)
+     - 0.024 %
+     - 0.034 %
+     - 0.031 %
+     - 0.028 %
+   * - supply, ratio shift 1.08 to 1.32 V (limit 0.1 %)
+     - 0.041 %
+     - 0.050 %
+     - 0.035 %
+     - 0.022 %
    * - comparator, delay and recovery (schematic)
      - 5.32 ns, 6.64 ns
      - 4.99 ns, 7.51 ns
      - 6.01 ns, 6.45 ns
      - 5.11 ns, 7.38 ns
+   * - tspc_setup, skew (limit 30 ps, schematic)
+     - 10.7 ps
+     - 27.8 ps
+     - 28.3 ps
+     - 13.4 ps
+   * - tspc_hold, q margin after 40 ns (schematic)
+     - 0.660 V
+     - -0.540 V, q lost 27 ns into the hold
+     - 0.540 V
+     - 0.660 V
+   * - tdc, lsb and dnl (limits 425 to 575 ps, 0.5 LSB; extracted)
+     - 480.0 ps, 0.42 LSB
+     - 480.0 ps, 0.25 LSB
+     - 480.0 ps, 0.33 LSB
+     - 485.7 ps, 0.26 LSB
+   * - start-up (limits 200 cycles, 5 ps, 40 ps; extracted)
+     - no figure, swings by 96 ps over eight stages
+     - no figure, swings by 122 ps
+     - 184 cycles, 7.27 ps, 72.7 ps (fast start)
+     - no figure, swings by 152 ps
 
-The tdc, start-up, ramp, supply and whole benches were not run at the crossings; they are listed
-as crossings_not_run. The ss_bcs miss of the TSPC setup skew is listed as crossing_tspc_setup.
+The whole bench was not run at the crossings; it is listed as crossings_not_run. The hold at ff,
+125 C, 1.08 V is listed as crossing_tspc_hold, and the start-up bench's misses here add to those of
+the dll rows at the corners.

@@ -23,29 +23,34 @@ kit's device cells and signed off extracted.
 
 ## Results
 
-tdc_core is simulated from its extracted layout in every bench that holds it. A clean-clone
-`.ci/run` of commit c5900cc was started on 2026-12-25 at 20:57. Its `signoff run
-signoff/period_cap.toml` ended SIGNOFF OPEN after 96 minutes of simulation (every failure listed
-in signoff/pending), and the figures marked "CI" come from it; its tdc_core.toml run had not
-finished when this table was written. "Scratch" is a single `signoff sim` run of the same netlists, "schematic" a run
-with the schematic of the named cell. Rows that are missed or not built stand in signoff/pending
-with their reasons.
+tdc_core is simulated from its extracted layout in every bench that holds it. The figures marked
+"CI" come from a clean-clone `.ci/run` of commit 08da073, started on 2026-12-26 at 02:35: it took
+109 minutes and 692 CPU-minutes on 8 cores shared with scratch runs for part of the time, and
+ended with SIGNOFF OPEN for period_cap (11 of 21 rows met, every failure listed in signoff/pending)
+and SIGNOFF PASS for tdc_core. "Scratch" is a single `signoff sim` run of the same netlists,
+"schematic" a run with the schematic of the named cell. Rows that are missed or not built stand in
+signoff/pending with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| whole_typical | 2 LSB | 0.64 LSB (tt, 2.0 pF) | CI |
-| whole_corners | 2 LSB | 0.99 (ss_cold), 1.04 (ss_hot), 0.75 (ff_cold); 1.08 and 1.27 at 4.0 pF | CI |
-| whole_mismatch (8 samples) | 2 LSB | 0.32 to 1.11 LSB | CI |
-| conversion_time (4.0 pF) | 1200 ns | 1040 ns (ss_cold) | scratch |
-| lsb | 425 to 575 ps | 485.7 (tt), 462.9 (ss_cold), 462.9 (ss_hot), 491.4 (ff_cold) | CI; ff_cold scratch |
-| dnl | 0.5 LSB | 0.48 (tt), **0.73 (ss_cold), 0.64 (ss_hot), missed**, 0.38 (ff_cold) | CI; ff_cold scratch |
-| dnl_mismatch (8 samples) | 0.5 LSB | 0.42 to 0.50 in five samples, **0.54 (sample 2), 0.60 (sample 7), 0.56 (sample 8), missed** | CI |
-| power | 300 uW | **481.6 uW at tt, missed** | CI |
-| tspc_setup_skew (own row) | 30 ps | 4.0 (tt), 24.2 (ss_cold), 21.6 (ss_hot), 7.4 (ff_cold) | CI, schematic of tspc_ff |
-| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | ss_hot: lock in 189 cycles, **dither 9.7 ps**, error 23.0 ps; ss_cold from the fast end: 52 cycles, 6.8 ps, -3.2 ps; **at tt, at ff_cold and at ss_cold from the slow end the loop swings by 113, 229 and 122 ps over eight stages and the bench gives no figure** | CI |
-| tdc_core DRC and LVS | clean, match | pass | `signoff run signoff/tdc_core.toml --only drc,lvs` in the working tree |
+| whole_typical | 2 LSB | 0.55 LSB (tt, 2.0 pF) | CI |
+| whole_corners | 2 LSB | 1.00 (ss_cold), 0.64 (ss_hot), 0.76 (ff_cold); 1.00 and 1.25 at 4.0 pF (ss_cold, ss_hot) | CI |
+| whole_mismatch (8 samples) | 2 LSB | 0.08 to 0.76 LSB | CI |
+| conversion_time (4.0 pF) | 1200 ns | 1040 ns (ss_cold), 1048 ns (ss_hot) | CI |
+| lsb | 425 to 575 ps | 468.6 (tt), 474.3 (ss_cold), 480.0 (ss_hot), 474.3 (ff_cold) | CI |
+| dnl | 0.5 LSB | 0.28 (tt), 0.35 (ss_cold), 0.33 (ss_hot), 0.43 (ff_cold) | CI |
+| dnl_mismatch (8 samples) | 0.5 LSB | 0.28 to 0.33 LSB | CI |
+| power | 300 uW | **475.0 uW at tt, missed** | CI |
+| tspc_setup_skew (own row) | 30 ps | 1.6 (tt), 24.7 (ss_cold), 7.4 (ss_hot), 8.9 (ff_cold) | CI, schematic of tspc_ff |
+| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | ss_hot: lock in 168 cycles, **dither 5.19 ps, error 126.1 ps** (the slow start still approaching); **at tt and ff_cold the loop swings by 113 and 226 ps over eight stages, and at ss_cold the slow start is still 206 ps long after 1 us, so the bench gives no figure there** | CI |
+| tdc_core: DRC, LVS, lsb extracted at four corners, layout fault | clean, match, 425 to 575 ps | SIGNOFF PASS | CI, `signoff run signoff/tdc_core.toml` |
 | logic_reset | 0 | 0 | earlier CI, Icarus |
 | noise, model_agreement, logic_bench, flow rows | | not built | signoff/pending |
+
+At the four crossings of the specification's ranges the extracted tdc bench reads lsb 480.0 to
+485.7 ps and dnl 0.25 to 0.42 LSB, and the ramp, supply and tspc_setup benches meet their rows; the
+tap flip-flop loses a held 1 after 27 ns at ff, 125 C, 1.08 V, and the start-up bench gives no
+figure at three of them (scratch runs; table in doc/design_review.rst).
 
 ## Sign-off
 
@@ -65,10 +70,13 @@ On a fresh machine, from the project's root:
     make conversion    # one conversion at typical: prints t_ref, t_sen, their ratio and the crossing times
     make test          # the project's tests (Icarus benches, measurement scripts, netlister)
 
-`make test` installs requirements.txt into a venv under build/venv on its first run.
+`make test` installs requirements.txt into a venv under build/venv on its first run. Both were run
+on a fresh clone of commit 08da073 with an empty HOME: `make test` passed 138 tests, and `make
+conversion` printed t_ref = 621, t_sen = 716, ratio = 1.15298 and crossing times of 305.400 and
+352.590 ns (time_error_lsb 0.548), with tdc_core extracted, in about 25 minutes on one core of a machine that CI loaded.
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
-configuration in signoff/ and prints signoff/pending. `make layout` draws tdc_core into
+configuration in signoff/ (tdc_core on two cores beside period_cap) and prints signoff/pending. `make layout` draws tdc_core into
 build/layout/tdc_core.gds, and `make rules` measures the two kit rules that the project checks itself
 on it (LU.b and the space beside wide metal); `make test` runs both. `make trim` repeats the trim search at tt and
 27 C and writes benches/trim.inc. `make review-r1`, `review-r4` and `review-r5` are the review runs
