@@ -2,9 +2,13 @@ PERIOD-CAP power during a conversion, control on transistors, each phase weighte
 .include ../ip/period_cap_analog.spice
 .include ../build/gates/period_cap_ctrl.spice
 .include trim.inc
-* the conversion starts at once, with the loop capacitor where the operating point leaves it; the bias
-* then draws up to about 10 uA more than at lock (an estimate from the control path's DC sweep)
-.param tready=0
+.include lock_start.inc
+
+* The loop capacitor starts near lock, an initial condition that the operating point holds, and the reset
+* is released at 30 ns. benches/lock_post.py checks that the loop stays settled from 40 ns to the end
+* of the run, the measured conversion included, and voids the run where it does not.
+.param tready=20n
+.ic v(xdut.xtdc.xbias_vctrl)={vctrl_start}
 .include conversion.inc
 
 * analog and control supplies, each through 1 ohm
@@ -19,7 +23,7 @@ rcontrol control_source vdd_control 1
 * 0.3 V once the ramp has been discharged. The times follow the control's fixed sequence (reference
 * release on the ninth clock edge, four swap cycles) with a few cycles of margin for each capture; the
 * control section checks every window against the edges it finds and prints no power if one is out of place.
-.param first_ramp={2n + 9*tclk}
+.param first_ramp={tready + 2n + 9*tclk}
 .param drop_ref={first_ramp + 17.25*tclk}
 .param return_ref={first_ramp + 24.5*tclk}
 .param drop_sen={first_ramp + 42.25*tclk}
@@ -42,10 +46,13 @@ xcontrol vdd_control 0 clk rst_n start cmp tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 ta
 * keep the 2,400 logic transistors within the CI budget. With reltol alone the step collapsed at
 * 631 ns, mid sensor ramp, on the 1 ohm analog supply; a 1 Tohm shunt from every node to ground
 * (1 pA at 1 V against the 2 uA ramp) carries the run through.
-.option reltol=1e-3 rshunt=1e12
+.option reltol=1e-3 rshunt=1e12 klu
 
 .save v(analog_source) v(line_en) v(done) v(dis) v(sel_sen) v(cmp) v(vth) v(xdut.ramp) i(vanalog) i(vcontrol)
-.tran 100p {tpower}
++ v(clk) v(clk_source) i(vclock) v(xdut.xtdc.line) v(xdut.xtdc.s_1) v(xdut.xtdc.s_2) v(xdut.xtdc.s_3)
++ v(xdut.xtdc.s_4) v(xdut.xtdc.s_5) v(xdut.xtdc.s_6) v(xdut.xtdc.s_7) v(xdut.xtdc.s_8)
+* a 50 ps maximum step, as in the whole bench, keeps the step from growing past the line's edges
+.tran 100p {tpower} 0 50p
 
 * parameters for the control section
 .csparam period={tclk}
@@ -64,7 +71,13 @@ xcontrol vdd_control 0 clk rst_n start cmp tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 ta
 * bench's crossings. The idle power after done lies outside the window and is printed alone.
 * quit ends the run here, since batch mode would start the analysis again
 .control
+alterparam temperature=$temp
+reset
 run
+shell sh $ROOT/benches/cpu_seconds.sh
+set wr_singlescale
+set wr_vecnames
+wrdata lock_waves.txt v(clk) v(cmp) v(xdut.xtdc.line) v(xdut.xtdc.s_1) v(xdut.xtdc.s_2) v(xdut.xtdc.s_3) v(xdut.xtdc.s_4) v(xdut.xtdc.s_5) v(xdut.xtdc.s_6) v(xdut.xtdc.s_7) v(xdut.xtdc.s_8)
 meas tran supply_level find v(analog_source) at=10n
 let half = supply_level/2
 meas tran begin when v(line_en)=$&half rise=1
@@ -116,6 +129,11 @@ meas tran control_divide avg i(vcontrol) from=$&capture_sen to=$&done_edge
 meas tran analog_idle avg i(vanalog) from=$&done_edge to=$&idle_end
 meas tran control_idle avg i(vcontrol) from=$&done_edge to=$&idle_end
 
+* clock pin
+* The clock source's power does not depend on the phase, so one average over the conversion stands for all.
+let clock_power = -v(clk_source)*i(vclock)
+meas tran clock_average avg clock_power from=$&begin to=$&done_edge
+
 * lengths in the real conversion
 let reset_length = isolate - begin
 let isolate_length = release_ref - isolate
@@ -143,10 +161,12 @@ let order_crossings = (crossing_ref gt steady_ref_end) and (crossing_sen gt stea
 if order_ref and order_sen and order_done and order_crossings
   let analog_power = -analog_charge*supply_level/window/1u
   let control_power = -control_charge*supply_level/window/1u
-  let total_power = analog_power + control_power
+  let clock_uw = clock_average/1u
+  let total_power = analog_power + control_power + clock_uw
   let window_ns = window/1n
   echo "analog_uw = $&analog_power"
   echo "control_uw = $&control_power"
+  echo "clock_uw = $&clock_uw"
   echo "power_uw = $&total_power"
   echo "window_ns = $&window_ns"
 else

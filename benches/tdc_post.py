@@ -6,12 +6,16 @@ import sys
 
 import numpy as np
 
+import line_lock
 import wrdata
 
 TAPS = 8
-COLUMNS = ["time", "v(clk)", "v(stop)"] + [f"v(tap_q{k})" for k in range(TAPS)]
+PREFIX = "xdut."
+COLUMNS = ["time", "v(clk)", "v(stop)"] + [f"v(tap_q{k})" for k in range(TAPS)] + line_lock.columns(PREFIX)
 # taps are read this long after each stop edge, while stop is still high
 SAMPLE_DELAY = 1.5e-9
+# the lock check opens this many clock cycles before the first stop, once the start has settled
+CHECK_CYCLES = 5
 
 
 def read_waves(path):
@@ -19,7 +23,12 @@ def read_waves(path):
 
 
 def stop_phases(waves):
-    """Stop times after the first clock edge, and their phase against the last rising clock edge, unwrapped."""
+    """Stop times after the first clock edge, their phase against the last rising clock edge, the clock period and
+    the logic level.
+
+    The stops form interleaved sweeps, one for each stop in a clock period, and each sweep's phase is unwrapped on its
+    own, so that it grows by one phase step a stop.
+    """
     time, stop = waves["time"], waves["v(stop)"]
     low, high = stop.min(), stop.max()
     if high - low < 0.5:
@@ -31,11 +40,18 @@ def stop_phases(waves):
     period = float(np.median(np.diff(clocks)))
     stops = wrdata.crossings(time, stop, level)
     stops = stops[(stops > clocks[0]) & (stops + SAMPLE_DELAY < time[-1])]
-    if len(stops) < 2:
-        raise ValueError("fewer than two stop edges after the first clock edge")
+    if len(stops) < 4:
+        raise ValueError("fewer than four stop edges after the first clock edge")
+    spacing = float(np.median(np.diff(stops)))
+    sweeps = next((count for count in range(1, 9) if abs(count * spacing / period - round(count * spacing / period)) < 0.05), 0)
+    if not sweeps:
+        raise ValueError(f"stops {spacing * 1e9:.3f} ns apart never return near the same clock phase")
     phase = stops - clocks[np.searchsorted(clocks, stops) - 1]
-    phase += period * np.cumsum(np.concatenate([[0], np.diff(phase) < -period / 2]))
-    return stops, phase, period, level
+    for first in range(sweeps):
+        own = phase[first::sweeps]
+        own += period * np.cumsum(np.concatenate([[0], np.diff(own) < -period / 2]))
+        phase[first::sweeps] = own
+    return stops, phase, period, level, sweeps
 
 
 def corrected_taps(waves, stops, level):
@@ -50,15 +66,22 @@ def corrected_taps(waves, stops, level):
 def arrivals(waves):
     """Phases at which the clock edges reach each tap: lists for taps 1 to 8 of the rising edge and of the falling edge.
 
-    An arrival lies halfway between the two stops whose samples of the corrected tap differ.
+    An arrival lies halfway between two stops of one sweep whose samples of the corrected tap differ. Each arrival is
+    listed again one period later, so that a bin that straddles the end of a sweep pairs across the wrap.
     """
-    stops, phase, period, level = stop_phases(waves)
+    stops, phase, period, level, sweeps = stop_phases(waves)
     rising, falling = [], []
     for tap in corrected_taps(waves, stops, level):
-        ups = np.nonzero(~tap[:-1] & tap[1:])[0]
-        downs = np.nonzero(tap[:-1] & ~tap[1:])[0]
-        rising.append((phase[ups] + phase[ups + 1]) / 2)
-        falling.append((phase[downs] + phase[downs + 1]) / 2)
+        ups, downs = [], []
+        for first in range(sweeps):
+            samples, phases = tap[first::sweeps], phase[first::sweeps]
+            up = np.nonzero(~samples[:-1] & samples[1:])[0]
+            down = np.nonzero(samples[:-1] & ~samples[1:])[0]
+            ups.append((phases[up] + phases[up + 1]) / 2)
+            downs.append((phases[down] + phases[down + 1]) / 2)
+        ups, downs = np.concatenate(ups) % period, np.concatenate(downs) % period
+        rising.append(np.sort(np.concatenate([ups, ups + period])))
+        falling.append(np.sort(np.concatenate([downs, downs + period])))
     return rising, falling, period
 
 
@@ -108,9 +131,29 @@ def code_dnl(widths, period):
     return float(np.max(np.abs(widths / (period / 8) - 1)))
 
 
+def lock_check(waves):
+    """The loop's lock over a window from CHECK_CYCLES before the first stop to the last one, and its swing during the
+    sweep: the mean error of eight stages against one period, their peak-to-peak swing over the window and during the
+    sweep, in s. Raises ValueError where the loop has not settled."""
+    stops, _, period, level, _ = stop_phases(waves)
+    inputs, delays = line_lock.line_delays(waves, PREFIX, level)
+    window = (inputs >= stops[0] - CHECK_CYCLES * period) & (inputs <= stops[-1])
+    error, swing = line_lock.settled(delays[window], period)
+    sweep = (inputs >= stops[0]) & (inputs <= stops[-1])
+    return error, swing, float(np.ptp(delays[sweep])), (stops[0], stops[-1], level)
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
     waves = read_waves(os.path.join(folder, "tdc_taps.txt"))
+    error, swing, sweep_swing, (first, last, level) = lock_check(waves)
+    print(f"lock_error_ps = {error * 1e12:.1f}")
+    print(f"lock_swing_ps = {swing * 1e12:.1f}")
+    print(f"stage_swing_ps = {sweep_swing / line_lock.TAPS * 1e12:.2f}")
+    rising, falling = line_lock.stage_delays(waves, PREFIX, level, first, last)
+    for k in range(TAPS):
+        print(f"stage{k + 1}_rise_ps = {rising[k] * 1e12:.1f}")
+        print(f"stage{k + 1}_fall_ps = {falling[k] * 1e12:.1f}")
     widths = bin_widths(waves)
     codes, period = code_widths(waves)
     lsb, tap_dnl = figures(widths)
@@ -125,4 +168,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    try:
+        main(sys.argv)
+    except (ValueError, OSError, KeyError) as error:
+        print(f"tdc_post: {error}", file=sys.stderr)
+        sys.exit(1)

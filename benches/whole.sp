@@ -2,11 +2,14 @@ PERIOD-CAP whole conversion, reference then sensor
 .include ../ip/period_cap_analog.spice
 .include trim.inc
 
-* the delay-locked line starts from the fast end of its range, as at power-up, and the first start
-* waits 100 cycles, which the loop is given to lock; the loop capacitor is named as in the flat extracted
-* netlist, since ngspice ignores an .ic on a name that does not exist and signoff voids such a run
-.param tready=400n
-.ic v(xdut.xtdc.xbias_vctrl)=0
+.include lock_start.inc
+
+* The loop capacitor starts near lock, an initial condition that the operating point holds, and the reset
+* is released at 30 ns. benches/lock_post.py checks that the loop has settled from 40 ns up to the
+* reference stop and voids the run where it has not. The capacitor is named as in the flat extracted netlist,
+* since ngspice ignores an .ic on a name that does not exist.
+.param tready=20n
+.ic v(xdut.xtdc.xbias_vctrl)={vctrl_start}
 .include conversion.inc
 
 * supply and threshold
@@ -70,15 +73,20 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 + [r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 done err] readout
 .model readout dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 
-.save v(vdd) v(clk) v(dis) v(sel_ref) v(sel_sen) v(line_en) v(cmp) v(xdut.ramp) v(vth) v(done) v(err)
+.save v(xdut.xtdc.line) v(xdut.xtdc.s_1) v(xdut.xtdc.s_2) v(xdut.xtdc.s_3) v(xdut.xtdc.s_4) v(xdut.xtdc.s_5)
++ v(xdut.xtdc.s_6) v(xdut.xtdc.s_7) v(xdut.xtdc.s_8) v(xdut.xtdc.ck_2)
++ v(vdd) v(clk) v(dis) v(sel_ref) v(sel_sen) v(line_en) v(cmp) v(xdut.ramp) v(vth) v(done) v(err)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12)
 * 1 Tohm from every node to ground, 1 pA at 1 V against the 2 uA ramp: without it the operating point
 * at ss, -40 C ended with NaN on every node after gmin and source stepping
 * reltol 1e-3 takes 9 minutes a run at tt against 22 at 1e-4, with the same codes and crossing and stop
 * times within 25 ps (0.05 LSB), so the bench uses it
-.option rshunt=1e12 reltol=1e-3
-.tran 100p {tstop}
+* A 100 ps maximum step grows past the line's edges, and a quarter of the time points were rejected; at
+* 50 ps 5% are, with 10% fewer iterations.
+* KLU takes 6 to 8% less time than Sparse 1.3 for the same time points
+.option rshunt=1e12 reltol=1e-3 klu
+.tran 100p {tstop} 0 50p
 
 * release edges: the clock edge before each fall of dis
 .meas tran release_ref_fall when v(dis)={vmid} fall=1 td=20n
@@ -92,6 +100,10 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 .meas tran stop_ref when v(cmp)={vmid} rise=1 td=20n
 .meas tran stop_sen when v(cmp)={vmid} rise=2 td=20n
 
+* stop path from the cmp pin to the flip-flops' clocks, the middle branch of the stop tree
+.meas tran clocked_ref when v(xdut.xtdc.ck_2)={vmid} rise=1 td=20n
+.meas tran clocked_sen when v(xdut.xtdc.ck_2)={vmid} rise=2 td=20n
+
 * conversion from the step that resets both capacitors to the sensor capture
 .meas tran conversion_begin when v(line_en)={vmid} rise=1
 .meas tran conversion_end when v(line_en)={vmid} fall=1
@@ -99,35 +111,35 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 * captures: dis rises on the edge that takes the reference code, line_en falls on the sensor's
 .meas tran capture_ref when v(dis)={vmid} rise=1 td=20n
 
-* codes at the end of the run
-.meas tran r0 find v(r0) at={tstop-2n}
-.meas tran r1 find v(r1) at={tstop-2n}
-.meas tran r2 find v(r2) at={tstop-2n}
-.meas tran r3 find v(r3) at={tstop-2n}
-.meas tran r4 find v(r4) at={tstop-2n}
-.meas tran r5 find v(r5) at={tstop-2n}
-.meas tran r6 find v(r6) at={tstop-2n}
-.meas tran r7 find v(r7) at={tstop-2n}
-.meas tran r8 find v(r8) at={tstop-2n}
-.meas tran r9 find v(r9) at={tstop-2n}
-.meas tran r10 find v(r10) at={tstop-2n}
-.meas tran r11 find v(r11) at={tstop-2n}
-.meas tran r12 find v(r12) at={tstop-2n}
-.meas tran s0 find v(s0) at={tstop-2n}
-.meas tran s1 find v(s1) at={tstop-2n}
-.meas tran s2 find v(s2) at={tstop-2n}
-.meas tran s3 find v(s3) at={tstop-2n}
-.meas tran s4 find v(s4) at={tstop-2n}
-.meas tran s5 find v(s5) at={tstop-2n}
-.meas tran s6 find v(s6) at={tstop-2n}
-.meas tran s7 find v(s7) at={tstop-2n}
-.meas tran s8 find v(s8) at={tstop-2n}
-.meas tran s9 find v(s9) at={tstop-2n}
-.meas tran s10 find v(s10) at={tstop-2n}
-.meas tran s11 find v(s11) at={tstop-2n}
-.meas tran s12 find v(s12) at={tstop-2n}
-.meas tran done_level find v(done) at={tstop-2n}
-.meas tran err_level find v(err) at={tstop-2n}
+* codes when done rises, where the run stops
+.meas tran r0 find v(r0) when v(done)=0.5 rise=1
+.meas tran r1 find v(r1) when v(done)=0.5 rise=1
+.meas tran r2 find v(r2) when v(done)=0.5 rise=1
+.meas tran r3 find v(r3) when v(done)=0.5 rise=1
+.meas tran r4 find v(r4) when v(done)=0.5 rise=1
+.meas tran r5 find v(r5) when v(done)=0.5 rise=1
+.meas tran r6 find v(r6) when v(done)=0.5 rise=1
+.meas tran r7 find v(r7) when v(done)=0.5 rise=1
+.meas tran r8 find v(r8) when v(done)=0.5 rise=1
+.meas tran r9 find v(r9) when v(done)=0.5 rise=1
+.meas tran r10 find v(r10) when v(done)=0.5 rise=1
+.meas tran r11 find v(r11) when v(done)=0.5 rise=1
+.meas tran r12 find v(r12) when v(done)=0.5 rise=1
+.meas tran s0 find v(s0) when v(done)=0.5 rise=1
+.meas tran s1 find v(s1) when v(done)=0.5 rise=1
+.meas tran s2 find v(s2) when v(done)=0.5 rise=1
+.meas tran s3 find v(s3) when v(done)=0.5 rise=1
+.meas tran s4 find v(s4) when v(done)=0.5 rise=1
+.meas tran s5 find v(s5) when v(done)=0.5 rise=1
+.meas tran s6 find v(s6) when v(done)=0.5 rise=1
+.meas tran s7 find v(s7) when v(done)=0.5 rise=1
+.meas tran s8 find v(s8) when v(done)=0.5 rise=1
+.meas tran s9 find v(s9) when v(done)=0.5 rise=1
+.meas tran s10 find v(s10) when v(done)=0.5 rise=1
+.meas tran s11 find v(s11) when v(done)=0.5 rise=1
+.meas tran s12 find v(s12) when v(done)=0.5 rise=1
+.meas tran done_level max v(done)
+.meas tran err_level max v(err)
 .meas tran code_ref param='r0 + 2*r1 + 4*r2 + 8*r3 + 16*r4 + 32*r5 + 64*r6 + 128*r7 + 256*r8 + 512*r9 + 1024*r10 + 2048*r11 + 4096*r12'
 .meas tran code_sen param='s0 + 2*s1 + 4*s2 + 8*s3 + 16*s4 + 32*s5 + 64*s6 + 128*s7 + 256*s8 + 512*s9 + 1024*s10 + 2048*s11 + 4096*s12'
 
@@ -148,6 +160,8 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 .meas tran stop_to_capture_ref_ns param='(capture_ref - stop_ref)/1n'
 .meas tran stop_to_capture_sen_ns param='(conversion_end - stop_sen)/1n'
 .meas tran error_sen_lsb param='error_sen'
+.meas tran stop_path_ref_ns param='(clocked_ref - stop_ref)/1n'
+.meas tran stop_path_sen_ns param='(clocked_sen - stop_sen)/1n'
 
 * release step: the ramp's intercept at each release, from a line through 5 and 25 ns after it
 * both points sit at the same clock phase, so ripple at the clock rate drops out of the slope
@@ -156,7 +170,14 @@ aread [t_ref_d0 t_ref_d1 t_ref_d2 t_ref_d3 t_ref_d4 t_ref_d5 t_ref_d6 t_ref_d7 t
 * run; xtrtol puts back the analog default
 .control
 set xtrtol=7
+alterparam temperature=$temp
+reset
+stop when v(done) > 0.9
 run
+shell sh $ROOT/benches/cpu_seconds.sh
+set wr_singlescale
+set wr_vecnames
+wrdata lock_waves.txt v(clk) v(cmp) v(xdut.xtdc.line) v(xdut.xtdc.s_1) v(xdut.xtdc.s_2) v(xdut.xtdc.s_3) v(xdut.xtdc.s_4) v(xdut.xtdc.s_5) v(xdut.xtdc.s_6) v(xdut.xtdc.s_7) v(xdut.xtdc.s_8)
 meas tran supply_level find v(vdd) at=10n
 let half = supply_level/2
 meas tran release_ref when v(dis)=$&half fall=1 td=20n

@@ -553,3 +553,68 @@ Release step
    two nodes. It now reads each ramp's intercept at its release from the line through 5 and 25 ns
    after it, two points at the same clock phase. At tt the intercepts are 1.11 mV (reference) and
    1.35 mV (sensor), 0.24 mV apart, where the old reading gave 6.11 and 5.77 mV.
+
+Rejected time points in the whole bench
+   A quarter of the whole bench's time points were rejected, against one in eighteen for tdc_core
+   alone in the tdc bench. Scratch copies of the first 60 ns of the whole bench at tt, each with
+   `rusage all` after the run, traced the cause to the maximum step. The bench as it stood took
+   1,626 time points, 434 of them rejected, and 7,875 iterations. Without the co-simulator and the
+   bridges (the control pins held at their reset levels) it took 1,618 and 430, and with cap_cmim's
+   55 mohm series resistor left out 1,627 and 435, so neither the events nor the capacitors' inner
+   nodes reject points. With the clock held low no point was rejected at all (608 points, the
+   100 ps step throughout). The step grows to 100 ps between the line's edges, about 30 a clock
+   period, and each edge then rejects the step that overshot it. The tdc bench runs at a 10 ps
+   maximum step and rarely overshoots. At 50 ps the same piece took 1,601 points, 75 rejected, and
+   7,084 iterations, 10% fewer than at 100 ps; 25 ps took 10,345 and 10 ps 19,710 iterations, and
+   60 and 75 ps 6,838 and 6,879. The whole and power benches now run at a 50 ps maximum step,
+   which tightens the integration and changes no tolerance.
+
+Kick at a near-lock start
+   The whole, tdc and power benches start the loop capacitor near lock instead of simulating the
+   lock from power-up. Started at the settled mean of the fast start-up deck, the loop left lock at
+   once: the capacitor rose by 23 mV at tt and ss_hot and 25 mV at ff_cold within 20 ns, and the
+   line then crept back at about 1 ps a cycle for some 80 cycles (scratch runs of the tdc and whole
+   benches and of tdc_core alone with the capacitor probed). At the first clock edges the detector
+   samples a line that has not yet carried an edge, whose taps read as far and fast, so the coarse
+   pump runs for two to four cycles. The benches now start the capacitor that far below its lock
+   value (0.601, 0.271, 0.125 and 0.840 V at tt, ss_hot, ss_cold and ff_cold), so that the kick
+   lands it near lock, and each checks the loop before it measures.
+
+Lock check at the slow corners
+   The lock check first asked every line that moved by more than 40 ps over its window to swing
+   about its mean at least twice. At ss_hot and ss_cold the locked loop creeps by about 1 ps a cycle
+   and turns only every 100 cycles or so, by about 90 ps over eight stages, and the tdc bench failed
+   there (scratch runs). A line whose eight stages stay within 100 ps of their mean over the window,
+   12.5 ps a stage and a third of the sweep's phase step, now counts as settled as well. A start
+   from the wrong end of the range, or 20 mV or more from lock at tt, still fails.
+
+Stop rate in the tdc bench
+   More than one stop a clock period shortens the sweep, and two schedules were tried on the
+   extracted core (scratch runs). At ss_cold the tap flip-flops resolve up to 1.5 ns after the stop
+   (0.73 ns typically, against 0.35 to 0.5 ns at tt). With two stops a period, stop high for 1 ns
+   and read at 0.9 ns, the bins there alternated 320 and 680 ps (dnl 0.47 LSB), and high for 1.5 ns
+   and low for 0.5 ns, read at 1.4 ns, 300 and 680 ps (dnl 0.45 LSB). Three stops in two periods,
+   high for 1.6 ns, read 0.37 LSB at ss_cold, but each of the three interleaved sweeps reads its
+   third of the period at its own time, so a bin whose ends fall in two sweeps is measured about
+   100 periods apart. At ff_cold the loop swings by 300 ps over eight stages, and such a bin read
+   760 ps (dnl 0.51 LSB, where one stop a period reads 0.36 LSB). The bench takes one stop a period,
+   so both ends of every bin are read within a few periods of each other, and saves its time in the
+   lock wait instead. tdc_post.py still reads interleaved sweeps.
+
+Linear solver
+   KLU in place of Sparse 1.3 took 683 s against 746 s for the tdc bench at tt and read the same
+   bins, lock error and swing (scratch runs side by side). The whole, tdc, power and start-up decks
+   use it; it is not used with .noise, which it breaks.
+
+Mismatch samples and the near-lock start
+   A mismatch sample locks away from the corner's start value. Started at the tt value, the eight
+   whole-bench samples at tt and the tdc bench's reached the check window with the line 2 to 330 ps
+   fast, and the fine pump closed that at 1 to 2 ps a cycle: whole sample 3 was still 90 ps fast at
+   the reference stop, and four of the tdc samples had not settled by the end of the sweep, one of
+   them 5% fast (scratch runs of both benches with eight samples). The lock check opened at 20 ns,
+   where the bias nodes were still following the started capacitor, and that alone failed whole
+   sample 3; it now opens at 40 ns, and all eight whole samples pass. The tdc bench now runs a first
+   pass of 14 cycles at a 50 ps step, reads eight stages over cycles 11 to 13, and where they lie more
+   than 150 ps from the lock point it moves the start by the error over the line's slope at tt
+   (10 ps/mV) and starts the run again. The whole bench takes no such pass, since its measures would
+   fail in the first pass and void the run.

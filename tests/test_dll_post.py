@@ -28,24 +28,26 @@ def square(time, edges, ramp=100e-12):
     return VDD * level
 
 
-def write_waves(folder, fast, slow, cycles=160, stalled=0):
-    """Line delays in s for the fast and the slow start, each a function of the cycle index.
+def control(time):
+    """Control voltage that decays to 0.55 V and ripples 50 mV a clock period about it."""
+    return 0.55 + 0.35 * np.exp(-time / 20e-9) + 0.05 * np.cos(2 * np.pi * time / PERIOD)
 
-    Each stage takes an eighth of the delay and odd taps invert. The first `stalled` input pulses of the slow start
-    reach no tap, as when the slow end swallows them.
+
+def write_waves(folder, delay, cycles=160, stalled=0):
+    """Line delay in s as a function of the cycle index.
+
+    Each stage takes an eighth of the delay and odd taps invert. The first `stalled` input pulses reach no tap, as when
+    the slow end swallows them.
     """
     time = np.arange(0, FIRST_EDGE + (cycles + 2) * PERIOD, STEP)
     clock_edges = FIRST_EDGE + PERIOD * np.arange(cycles)
-    columns = [time, square(time, clock_edges)]
-    for delay, skip in ((fast, 0), (slow, stalled)):
-        inputs = clock_edges + BUFFER
-        delays = np.array([delay(k) for k in range(cycles)])
-        columns.append(square(time, inputs))
-        for stage in range(1, 9):
-            edges = (inputs + delays * stage / 8)[skip:]
-            wave = square(time, edges)
-            columns.append(VDD - wave if stage % 2 else wave)
-        columns.append(np.full_like(time, 0.5))
+    inputs = clock_edges + BUFFER
+    delays = np.array([delay(k) for k in range(cycles)])
+    columns = [time, square(time, clock_edges), square(time, inputs)]
+    for stage in range(1, 9):
+        wave = square(time, (inputs + delays * stage / 8)[stalled:])
+        columns.append(VDD - wave if stage % 2 else wave)
+    columns.append(control(time))
     path = Path(folder) / "dll_waves.txt"
     np.savetxt(path, np.column_stack(columns), header=" ".join(dll_post.COLUMNS), comments="", fmt="%.6e")
     return path
@@ -64,75 +66,105 @@ def run(folder):
     return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
 
 
+def test_columns():
+    taps = [f"v(xdut.s_{k})" for k in range(1, 9)]
+    assert dll_post.COLUMNS == ["time", "v(clk)", "v(xdut.line)"] + taps + ["v(xdut.xbias_vctrl)"]
+
+
 def test_known_lock(tmp_path):
     # from 2.4 ns over 100 cycles, the line stays within 40 ps of T from cycle 98 on
-    write_waves(tmp_path, approach(2.4e-9, 100), approach(6e-9, 40))
+    write_waves(tmp_path, approach(2.4e-9, 100))
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert "lock_cycles_fast = 98" in done.stdout
-    assert "lock_cycles_slow = 40" in done.stdout
-    assert "lock_cycles = 98" in done.stdout
-    assert "dither_ps = 2.50" in done.stdout
-    assert "phase_error_ps = 0.00" in done.stdout
+    # the mean over the last 50 cycles, not the last sample at 0.60 V nor the whole run at 0.56 V
+    assert done.stdout.splitlines() == [
+        "vctrl_settled = 0.5500",
+        "swing_ps = 20.0",
+        "lock_cycles = 98",
+        "dither_ps = 2.50",
+        "phase_offset_ps = 0.00",
+        "phase_error_ps = 0.00",
+    ]
 
 
-def test_worst_start_either_order(tmp_path):
-    write_waves(tmp_path, approach(3.2e-9, 30), approach(5.6e-9, 90))
+def test_slow_start(tmp_path):
+    # from 6 ns over 40 cycles, the line stays within 40 ps of T from cycle 40 on
+    write_waves(tmp_path, approach(6e-9, 40))
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert "lock_cycles_slow = 88" in done.stdout
-    assert "lock_cycles = 88" in done.stdout
+    assert "lock_cycles = 40" in done.stdout
 
 
 def test_swallowed_first_pulses(tmp_path):
-    # the slow start's first 12 pulses reach no tap; counting edges at tap 8 would pair each input with the edge
-    # twelve periods later and call the line unlocked
-    write_waves(tmp_path, approach(2.4e-9, 100), approach(6e-9, 40), stalled=12)
+    # the first 12 pulses reach no tap; counting edges at tap 8 would pair each input with the edge twelve periods
+    # later and call the line unlocked
+    write_waves(tmp_path, approach(6e-9, 40), stalled=12)
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert "lock_cycles_slow = 40" in done.stdout
-    assert "phase_error_slow_ps = 0.00" in done.stdout
+    assert "lock_cycles = 40" in done.stdout
+    assert "phase_error_ps = 0.00" in done.stdout
 
 
-def test_phase_error_sign(tmp_path):
-    write_waves(tmp_path, lambda k: PERIOD + 25e-12, lambda k: PERIOD - 15e-12)
+@pytest.mark.parametrize("offset, printed", [(25e-12, "25.00"), (-15e-12, "-15.00")])
+def test_phase_error_sign(tmp_path, offset, printed):
+    write_waves(tmp_path, lambda k: PERIOD + offset)
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert "phase_error_fast_ps = 25.00" in done.stdout
-    assert "phase_error_slow_ps = -15.00" in done.stdout
-    assert "phase_error_ps = 25.00" in done.stdout
+    assert f"phase_offset_ps = {printed}" in done.stdout
+    assert f"phase_error_ps = {printed.lstrip('-')}" in done.stdout
     assert "lock_cycles = 0" in done.stdout
+    assert "dither_ps = 0.00" in done.stdout
 
 
-def test_false_lock_fails(tmp_path):
-    # a line that settles 300 ps short of the period is not locked
-    write_waves(tmp_path, lambda k: PERIOD - 300e-12, approach(5e-9, 20))
+@pytest.mark.parametrize("offset", [-300e-12, 300e-12])
+def test_false_lock_fails(tmp_path, offset):
+    # a line that settles 300 ps off the period is not locked
+    write_waves(tmp_path, lambda k: PERIOD + offset)
     done = run(tmp_path)
     assert done.returncode != 0
     assert "not locked" in done.stderr
+    assert "lock_cycles" not in done.stdout
 
 
 def test_wandering_line_fails(tmp_path):
     # 60 ps steps about the period never settle within 40 ps of their mean
-    write_waves(tmp_path, lambda k: PERIOD + (60e-12 if k % 2 else -60e-12), approach(5e-9, 20))
+    write_waves(tmp_path, lambda k: PERIOD + (60e-12 if k % 2 else -60e-12))
     done = run(tmp_path)
     assert done.returncode != 0
     assert "not settled" in done.stderr
+    assert "swing_ps = 120.0" in done.stdout
+    assert "lock_cycles" not in done.stdout
 
 
 def test_missing_file_fails(tmp_path):
-    assert run(tmp_path).returncode != 0
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "dll_waves.txt" in done.stderr
 
 
 def test_garbled_header_fails(tmp_path):
-    path = write_waves(tmp_path, approach(3e-9, 20), approach(5e-9, 20))
-    path.write_text(path.read_text().replace("v(xslow.s_8)", "v(xslow.s_9)", 1))
+    path = write_waves(tmp_path, approach(3e-9, 20))
+    path.write_text(path.read_text().replace("v(xdut.s_8)", "v(xdut.s_9)", 1))
     done = run(tmp_path)
     assert done.returncode != 0
     assert "columns" in done.stderr
 
 
-def test_short_run_fails(tmp_path):
-    write_waves(tmp_path, approach(3e-9, 20), approach(5e-9, 20), cycles=30)
+def test_dead_clock_fails(tmp_path):
+    path = write_waves(tmp_path, lambda k: PERIOD)
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 1] *= 0.3
+    np.savetxt(path, data, header=" ".join(dll_post.COLUMNS), comments="", fmt="%.6e")
     done = run(tmp_path)
     assert done.returncode != 0
+    assert "never swings" in done.stderr
+
+
+def test_short_run_fails(tmp_path):
+    # 52 edges are the least that leave settled cycles to judge
+    write_waves(tmp_path, lambda k: PERIOD, cycles=52)
+    assert run(tmp_path).returncode == 0
+    write_waves(tmp_path, lambda k: PERIOD, cycles=51)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "only 51 edges reach tap 8" in done.stderr

@@ -25,7 +25,9 @@ def pwl(stretches):
 def run_case(folder, load=LOAD, done_at=286.29, capture_ref=118.33):
     folder.mkdir(exist_ok=True)
     bench = DECK.read_text()
+    # the case's timeline was taken from a run whose conversion started at once
     parameters = "\n".join(line for line in bench.splitlines() if line.startswith((".param", ".csparam")))
+    parameters = parameters.replace(".param tready=20n", ".param tready=0")
     control = bench[bench.index("\n.control") + 1:bench.index("\n.endc") + 6]
     deck = (STIMULUS.read_text().replace("PARAMETERS", parameters).replace("CONTROL", control)
             .replace("ANALOG_LOAD", pwl(load)).replace("DONE_AT", f"{done_at}n")
@@ -46,7 +48,8 @@ def test_known_weighting(tmp_path):
     assert float(values["window_ns"]) == pytest.approx(window, abs=0.2), log
     assert float(values["analog_uw"]) == pytest.approx(1.2 * charge / window, rel=2e-3)
     assert float(values["control_uw"]) == pytest.approx(120, rel=1e-3)
-    assert float(values["power_uw"]) == pytest.approx(1.2 * charge / window + 120, rel=2e-3)
+    assert float(values["clock_uw"]) == pytest.approx(12, rel=1e-3)
+    assert float(values["power_uw"]) == pytest.approx(1.2 * charge / window + 120 + 12, rel=2e-3)
     assert float(values["ref_ramp_ns"]) == pytest.approx(311.38, abs=0.2)
     assert float(values["sen_ramp_ns"]) == pytest.approx(615.26, abs=0.2)
     assert float(values["divide_uw"]) == pytest.approx(1.2 * (140 + 100), rel=1e-3)
