@@ -584,9 +584,10 @@ Lock check at the slow corners
    The lock check first asked every line that moved by more than 40 ps over its window to swing
    about its mean at least twice. At ss_hot and ss_cold the locked loop creeps by about 1 ps a cycle
    and turns only every 100 cycles or so, by about 90 ps over eight stages, and the tdc bench failed
-   there (scratch runs). A line whose eight stages stay within 100 ps of their mean over the window,
-   12.5 ps a stage and a third of the sweep's phase step, now counts as settled as well. A start
-   from the wrong end of the range, or 20 mV or more from lock at tt, still fails.
+   there (scratch runs). A line whose eight stages stay within 150 ps of their mean over the window,
+   under 19 ps a stage and half the sweep's phase step, now counts as settled as well; 100 ps was
+   tried first and failed mismatch samples that still crept towards lock at 2 ps a cycle (see
+   below). A start from the wrong end of the range, or 30 mV or more from lock at tt, still fails.
 
 Stop rate in the tdc bench
    More than one stop a clock period shortens the sweep, and two schedules were tried on the
@@ -614,7 +615,12 @@ Mismatch samples and the near-lock start
    them 5% fast (scratch runs of both benches with eight samples). The lock check opened at 20 ns,
    where the bias nodes were still following the started capacitor, and that alone failed whole
    sample 3; it now opens at 40 ns, and all eight whole samples pass. The tdc bench now runs a first
-   pass of 14 cycles at a 50 ps step, reads eight stages over cycles 11 to 13, and where they lie more
-   than 150 ps from the lock point it moves the start by the error over the line's slope at tt
-   (10 ps/mV) and starts the run again. The whole bench takes no such pass, since its measures would
-   fail in the first pass and void the run.
+   pass of 14 cycles at a 50 ps step and reads eight stages over cycles 11 to 13. Where they lie more
+   than 250 ps from the lock point it moves the start by the error over the line's slope at tt
+   (10 ps/mV) and starts the run again, which brought the sample 267 ps fast to lock. At 150 ps the
+   correction also fired at ff_cold, where the first cycles' kick lands the capacitor at much the
+   same place from either start, and at a sample 179 ps fast it changed nothing, so nearer starts
+   are left to the 150 ps band of the check. The sweep takes 110 stops, one period and 360 ps, since
+   with 103 a line still creeping by 150 ps ran away from the sweep's start and tap 8's arrival was
+   never crossed. The whole bench takes no first pass, since its measures would fail in it and void
+   the run.

@@ -326,6 +326,85 @@ Review of the changed plan
      - Power bench by phases; the delay bias copies its reference 1:2 of the stage current.
      - Power bench, CI: 339.3 uW against 300, missed (see F5).
 
+Review of the drawn core
+------------------------
+
+The landed design with tdc_core extracted was read as netlists, its loop and power were estimated
+from them, and runs gave the timing and offset figures. The fixes below change benches only; the
+circuits are as they were. Figures marked CI come from the clean-clone CI run named in the README,
+the others from scratch runs of this change with tdc_core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - G1
+     - CI took 93 to 112 minutes against its 120-minute limit (692 CPU-minutes), with a quarter of
+       the whole bench's time points rejected, and the whole, tdc and power benches simulating the
+       loop's lock from power-up.
+     - high
+     - The rejections were traced to the 100 ps maximum step, which grows past the line's edges
+       (design notes, "Rejected time points in the whole bench"); the whole and power benches run at
+       50 ps. The whole, tdc and power benches start the loop capacitor near lock and check the loop
+       before they measure. The whole bench stops when done rises. The start-up decks hold one line
+       each. The tdc bench sweeps one stop a period from its checked lock. KLU solves the matrix.
+       CI starts enough runs at once that no long run starts last.
+     - CI run of 808854f: 68 minutes and 500 CPU-minutes, against 109 and 692 before; over the 60
+       minutes and 360 CPU-minutes asked, and listed as ci_time with the attempts (see Run times).
+       The whole runs take 10 CPU-minutes and the tdc runs 16, which the checked lock and one stop a
+       period set.
+   * - G2
+     - Power 475 uW at tt against 300.
+     - high
+     - After the specification is built.
+     - Not addressed. The power bench now starts locked and counts the clock pin: 489.0 uW at tt (analog 351.1, control 130.8, clock pin 7.1), CI, against 475.0 while the
+       loop acquired; listed as power.
+   * - G3
+     - The loop swings by 113 ps (tt) and 226 ps (ff_cold) over eight stages.
+     - high
+     - After the specification is built.
+     - Not addressed. The start-up decks, one start each: from the fast end 38 and 143 cycles at ss_hot and ss_cold, and at tt and ff_cold the
+       loop swings by 115 and 238 ps; from the slow end 168 cycles at ss_hot, and no figure at the
+       other corners (CI); listed under tdc_core's dll rows.
+   * - G4
+     - A slow start can drift the wrong way.
+     - medium
+     - After the specification is built.
+     - Not addressed.
+   * - G5
+     - The tdc bench swept after an unchecked 85-cycle wait, and the power bench measured while the
+       loop acquired and left out the clock pin.
+     - medium
+     - The tdc sweep starts from a checked lock and prints the loop's swing during the sweep; the
+       power bench starts locked, checks the loop over its run and counts the clock source's power.
+     - tdc bench, CI: the loop's swing during the sweep is 15.3 ps a stage at tt, 8.1 at ss_hot, 10.4
+       at ss_cold and 36.8 at ff_cold, and every run passed its lock check; lsb 468.6 to 480.0 ps and
+       dnl 0.25 to 0.40 LSB at the corners, 0.28 to 0.45 LSB over the eight samples. Power bench: see
+       G2, lock error -58.0 ps and swing 191.0 ps over the run.
+   * - G6
+     - At ss_cold both digital times land about 0.46 ns after the comparator edge.
+     - low
+     - The whole bench prints the stop path's delay from cmp to the flip-flops' clocks.
+     - Whole bench, CI: 0.317 and 0.331 ns at tt for the reference and the sensor ramp, 0.472 and
+       0.495 ns at ss_hot, 0.472 and 0.468 ns at ss_cold, 0.217 and 0.228 ns at ff_cold, so the delay
+       is common to both ramps within 25 ps at 2.0 pF and cancels in the ratio but for a term of
+       about 1.6e-4 of it at tt. At 4.0 pF the sensor's path reads 0.55 ns at the slow corners.
+   * - G7
+     - The tap bins alternate at every corner.
+     - medium
+     - With the power redesign; the tdc bench prints each stage's delay for a rising and a falling
+       input.
+     - Tdc bench, CI: at tt a stage takes 521 to 545 ps for a rising input and 436 to 455 ps for a
+       falling one, at ff_cold 531 to 571 against 413 to 435 ps, and at ss_hot and ss_cold the two lie
+       within 20 ps (477 to 498 ps). The bins alternate at every corner (280 to 360 against 640 ps at
+       ss_cold), so at the slow corners the flip-flops, not the stages, set it. dnl margin 20% at
+       ss_cold and 10% in sample 2, against the 40% asked; listed with the power redesign.
+
 Crossings
 ---------
 
@@ -385,3 +464,110 @@ which left the comparator as it is.
 The whole bench was not run at the crossings; it is listed as crossings_not_run. The hold at ff,
 125 C, 1.08 V is listed as crossing_tspc_hold, and the start-up bench's misses here add to those of
 the dll rows at the corners.
+
+Bench changes and their figures
+-------------------------------
+
+Each bench that the sign-off time work changed was run once at tt before and after the change
+(scratch runs with tdc_core extracted; before on commit 5700d06). A change that only saves time
+must keep the whole bench's codes, with crossing and stop times within 25 ps, the tdc bins within
+one phase step and the power within 2%. A change that corrects what a bench measures gives both
+figures and the cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 28 30
+
+   * - Bench
+     - Before
+     - After
+     - Cause of the difference
+   * - whole, 2.0 pF
+     - codes 621 and 716, crossings 305.400 and 352.590 ns, stops 310.743 and 357.976 ns,
+       0.548 LSB
+     - codes 621 and 716, crossings 305.407 and 352.602 ns, stops 310.760 and 357.959 ns,
+       0.582 LSB; lock error -60.8 ps and swing 192.9 ps before the reference stop
+     - near-lock start and 50 ps step, so a time-saving change: the same codes, times within
+       17 ps; the loop sits at a different point of its swing at each stop
+   * - tdc
+     - lsb 468.57 ps, dnl 0.281 LSB; bins 400, 600, 400, 600, 360, 560, 360 ps
+     - lsb 480.00 ps, dnl 0.250 LSB; bins 400, 560, 440, 600, 360, 600, 400 ps (CI); lock error
+       -56.3 ps, swing 15.3 ps a stage during the sweep
+     - corrects the measurement: the old sweep began 85 cycles after a start from the fast end,
+       with the loop still approaching lock (G5); the new one begins from a checked lock
+   * - power
+     - 475.04 uW (analog 345.50, control 129.54)
+     - 474.42 uW with only the 50 ps step (0.13% lower); 488.96 uW (analog 351.08, control 130.80,
+       clock pin 7.08) with the locked start and the clock pin
+     - the 50 ps step saves no time here and keeps the figure; the locked start adds 5.6 uW in the
+       analog blocks and the clock source 7.1 uW, which was not counted before
+   * - start-up
+     - one deck with both starts: at tt both swing by 113 ps, no figure
+     - fast start 115 ps, slow start 120 ps at tt, no figure
+     - the same loop; each start now has its own rows
+
+Run times
+---------
+
+Runs, CPU minutes a run and CPU minutes of each bench in the clean-clone CI run of 808854f, from the CPU time that each deck
+prints (benches/run_times.py). Both configurations start their runs at once, so a run's wall time in
+CI is longer than its CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 8 14 14
+
+   * - Bench
+     - Configuration
+     - Runs
+     - CPU minutes a run
+     - CPU minutes
+   * - whole
+     - period_cap
+     - 14
+     - 9.7 (12.3 at most)
+     - 135.9
+   * - tdc
+     - period_cap
+     - 12
+     - 15.8 (16.5)
+     - 189.2
+   * - tdc
+     - tdc_core
+     - 4
+     - 16.0 (16.8)
+     - 63.8
+   * - dll_fast
+     - tdc_core
+     - 4
+     - 9.0 (10.4)
+     - 36.1
+   * - dll_slow
+     - tdc_core
+     - 4
+     - 9.3 (10.0)
+     - 37.3
+   * - power
+     - period_cap
+     - 1
+     - 19.9
+     - 19.9
+   * - ramp, supply, tspc_setup and its fault, logic, DRC, LVS, extraction, build and make test
+     - both
+     - 
+     - not printed
+     - 17.5 (the rest of the run's 499.7)
+
+The run took 4087 s: 3949 s for period_cap's checks and 3712 s for tdc_core's beside them, the rest
+for the build and `make test`. The last tdc runs of period_cap's queue set its end, since its rows
+put them after the whole runs; `make conversion` ran on one core beside the last 18 minutes, when
+fewer runs than cores were left.
+
+The specification's remaining benches are estimated from these figures. The agreement bench runs
+the whole circuit at 2.0 pF at the four corners, about 4 x 11 = 44 CPU minutes, and block runs for
+the model of about 2 more. The noise bench is .noise of the comparator and the mirror at 125 C, under
+a minute. The logic bench is Icarus, under a minute. The flow runs OpenROAD on the control once, on
+one core, estimated at 10 to 20 minutes. Together they add about 65 CPU minutes. At the 92% use of
+the cores that this run reached (500 CPU-minutes in 68 minutes on 8 cores), that is about 9 minutes
+more, about 77 minutes in all, over the 75 minutes asked; the agreement bench's whole runs would
+have to start at the beginning beside the tdc runs.

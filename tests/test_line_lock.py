@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import line_lock  # noqa: E402
+from logic_waves import logic_wave as wave
 
 VDD = 1.2
 LEVEL = VDD / 2
@@ -19,16 +20,6 @@ PS = 1e-12
 # graded stages, so that a swap of stages or of edges moves every value
 UP = np.array([420, 430, 440, 450, 460, 470, 480, 490]) * PS
 DOWN = np.array([560, 575, 590, 605, 620, 635, 650, 665]) * PS
-
-
-def wave(time, rises, falls, high=False):
-    """Logic wave with straight 100 ps edges, so that crossings interpolate exactly."""
-    level = np.full_like(time, float(high))
-    for edge in rises:
-        level += np.clip((time - edge) / RAMP, 0, 1)
-    for edge in falls:
-        level -= np.clip((time - edge) / RAMP, 0, 1)
-    return VDD * level
 
 
 def line_waves(up, down, cycles=12):

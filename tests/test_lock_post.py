@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from logic_waves import logic_wave as wave
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -32,16 +33,6 @@ EARLY_STOP = 32e-9
 # graded stages, so that a rising input takes exactly one period through the line and a falling one 60 ps less
 UP = (430 + 20 * np.arange(8)) * PS
 DOWN = (475 + 5 * np.arange(8)) * PS
-
-
-def wave(time, rises, falls, high=False):
-    """Logic wave with straight 100 ps edges, so that crossings interpolate exactly."""
-    level = np.full_like(time, float(high))
-    for edge in rises:
-        level += np.clip((time - edge) / RAMP, 0, 1)
-    for edge in falls:
-        level -= np.clip((time - edge) / RAMP, 0, 1)
-    return VDD * level
 
 
 def write_waves(folder, extra, stops=(STOP,)):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from logic_waves import logic_wave as ramps
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -32,16 +33,6 @@ PS = 1e-12
 # interleaved schedules that the module still reads, with a 1.5 ns stop pulse that ends before the next stop
 THREE_SWEEPS = {"stop_period": 2.68e-9, "stops": 108, "stop_high": 1.6e-9}
 TWO_SWEEPS = {"stop_period": 2.02e-9, "stops": 106, "stop_high": 1.6e-9}
-
-
-def ramps(time, rises, falls, high=False):
-    """Logic wave with straight 100 ps edges, so that crossings interpolate exactly."""
-    level = np.full_like(time, float(high))
-    for edge in rises:
-        level += np.clip((time - edge) / RAMP, 0, 1)
-    for edge in falls:
-        level -= np.clip((time - edge) / RAMP, 0, 1)
-    return VDD * level
 
 
 def write_sweep(folder, rise, fall, stops=STOPS, stop_period=STOP_PERIOD, stop_high=STOP_HIGH, buffer=BUFFER,

@@ -23,34 +23,55 @@ kit's device cells and signed off extracted.
 
 ## Results
 
-tdc_core is simulated from its extracted layout in every bench that holds it. The figures marked
-"CI" come from a clean-clone `.ci/run` of commit 08da073, started on 2026-12-26 at 02:35: it took
-109 minutes and 692 CPU-minutes on 8 cores shared with scratch runs for part of the time, and
-ended with SIGNOFF OPEN for period_cap (11 of 21 rows met, every failure listed in signoff/pending)
-and SIGNOFF PASS for tdc_core. "Scratch" is a single `signoff sim` run of the same netlists,
-"schematic" a run with the schematic of the named cell. Rows that are missed or not built stand in
-signoff/pending with their reasons.
+tdc_core is simulated from its extracted layout in every bench that holds it, with the other blocks
+as schematics. Every figure below comes from the clean-clone `.ci/run` of commit 808854f, started on
+2026-12-26 at 11:11. It took 68 minutes and 500 CPU-minutes on 8 cores, and ended with SIGNOFF OPEN
+for period_cap (11 of 18 rows met, the seven failures all listed in signoff/pending) and SIGNOFF OPEN
+for tdc_core (DRC, LVS, the lsb row and the layout fault pass, the start-up rows are open). Rows that
+are missed or not built stand in signoff/pending with their reasons. The power figure is analog
+351.1 uW, control 130.8 uW and the clock pin 7.1 uW.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| whole_typical | 2 LSB | 0.55 LSB (tt, 2.0 pF) | CI |
-| whole_corners | 2 LSB | 1.00 (ss_cold), 0.64 (ss_hot), 0.76 (ff_cold); 1.00 and 1.25 at 4.0 pF (ss_cold, ss_hot) | CI |
-| whole_mismatch (8 samples) | 2 LSB | 0.08 to 0.76 LSB | CI |
-| conversion_time (4.0 pF) | 1200 ns | 1040 ns (ss_cold), 1048 ns (ss_hot) | CI |
-| lsb | 425 to 575 ps | 468.6 (tt), 474.3 (ss_cold), 480.0 (ss_hot), 474.3 (ff_cold) | CI |
-| dnl | 0.5 LSB | 0.28 (tt), 0.35 (ss_cold), 0.33 (ss_hot), 0.43 (ff_cold) | CI |
-| dnl_mismatch (8 samples) | 0.5 LSB | 0.28 to 0.33 LSB | CI |
-| power | 300 uW | **475.0 uW at tt, missed** | CI |
-| tspc_setup_skew (own row) | 30 ps | 1.6 (tt), 24.7 (ss_cold), 7.4 (ss_hot), 8.9 (ff_cold) | CI, schematic of tspc_ff |
-| dll_lock, dll_dither, dll_phase_error (own rows) | 200 cycles, 5 ps, 40 ps | ss_hot: lock in 168 cycles, **dither 5.19 ps, error 126.1 ps** (the slow start still approaching); **at tt and ff_cold the loop swings by 113 and 226 ps over eight stages, and at ss_cold the slow start is still 206 ps long after 1 us, so the bench gives no figure there** | CI |
-| tdc_core: DRC, LVS, lsb extracted at four corners, layout fault | clean, match, 425 to 575 ps | SIGNOFF PASS | CI, `signoff run signoff/tdc_core.toml` |
-| logic_reset | 0 | 0 | earlier CI, Icarus |
-| noise, model_agreement, logic_bench, flow rows | | not built | signoff/pending |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| whole_typical | 2 LSB | 0.58 | | | |
+| whole_corners | 2 LSB | 0.58 | 0.59 | 0.92 | 0.75 |
+| whole_mismatch, 8 samples | 2 LSB | 0.11 to 0.77 | | | |
+| inl (and inl_stretch, 0.1%, printed only) | 0.2% of span | 0.028 | 0.034 | 0.028 | 0.025 |
+| supply | 0.1% of span | 0.004 | 0.020 | 0.041 | 0.027 |
+| conversion_time, 4.0 pF | 1200 ns | | 1048 | 1040 | |
+| power | 300 uW | **489.0, missed** | | | |
+| lsb | 425 to 575 ps | 480.0 | 468.6 | 468.6 | 480.0 |
+| dnl | 0.5 LSB | 0.25 | 0.37 | 0.40 | 0.28 |
+| dnl_mismatch, 8 samples | 0.5 LSB | 0.28 to 0.45 | | | |
+| noise, noise_stretch | 4, 3 fF rms | not built | | | |
+| model_agreement | 7 fF | not built | | | |
+| logic_bench | 0 | not built | | | |
+| logic_reset | 0 | 0 (Icarus) | | | |
+| flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | not built | | | |
+| tspc_setup_skew (own row, schematic of tspc_ff) | 30 ps | 1.6 | 7.4 | 24.7 | 8.9 |
+| tdc_core: DRC, LVS, layout fault | clean, match, caught | pass | | | |
+| tdc_core: lsb | 425 to 575 ps | 480.0 | 468.6 | 468.6 | 480.0 |
+| tdc_core: dll_fast_lock (own row) | 200 cycles | **no figure, swings 115 ps** | 38 | 143 | **no figure, swings 238 ps** |
+| tdc_core: dll_fast_dither (own row) | 5 ps | **no figure** | 3.96 | 4.92 | **no figure** |
+| tdc_core: dll_fast_phase_error (own row) | 40 ps | **no figure** | **74.9** | **59.1** | **no figure** |
+| tdc_core: dll_slow_lock (own row) | 200 cycles | **no figure, swings 120 ps** | 168 | **no figure, 4.206 ns after 1 us** | **no figure, swings 239 ps** |
+| tdc_core: dll_slow_dither (own row) | 5 ps | **no figure** | **5.24** | **no figure** | **no figure** |
+| tdc_core: dll_slow_phase_error (own row) | 40 ps | **no figure** | **126.1** | **no figure** | **no figure** |
 
-At the four crossings of the specification's ranges the extracted tdc bench reads lsb 480.0 to
-485.7 ps and dnl 0.25 to 0.42 LSB, and the ramp, supply and tspc_setup benches meet their rows; the
-tap flip-flop loses a held 1 after 27 ns at ff, 125 C, 1.08 V, and the start-up bench gives no
-figure at three of them (scratch runs; table in doc/design_review.rst).
+The whole, tdc and power benches start the loop capacitor near its lock value and check, before
+they measure, that the line has settled: its eight stages either stay within 150 ps of their mean or
+swing about it. A run whose loop has not settled is voided, not measured.
+
+The stop path from the cmp pin to the tap flip-flops' clocks is 0.317 and 0.331 ns at tt for the reference and the sensor ramp, 0.472 and 0.495 ns at ss_hot, 0.472 and 0.468 ns at ss_cold and 0.217 and 0.228 ns at ff_cold (whole bench, CI). It
+is common to both ramps within 25 ps at 2.0 pF (at 4.0 pF the sensor ramp's slower comparator edge adds about 80 ps at the slow corners), so it cancels in the ratio but for a term of
+d (1 - ratio) / t_ref, where d is the delay: at tt (ratio 1.153, t_ref 311 ns) that is 1.6e-4 of the
+ratio, about 0.4 fF at 2.35 pF of reference node.
+
+The tdc bench also prints each stage's delay for a rising and a falling input. A stage whose input rises takes 521 to 545 ps at tt and
+a falling input 436 to 455 ps, and 531 to 571 against 413 to 435 ps at ff_cold, while at ss_hot and ss_cold
+the two edges lie within 20 ps of each other (477 to 498 ps). The tap bins still alternate at the
+slow corners (280 to 360 ps against 640 ps at ss_cold), so there the flip-flops' decision, not the
+stages, sets the alternation.
 
 ## Sign-off
 
@@ -58,10 +79,10 @@ The project is signed off by `signoff`, a tool it needs on the machine (with ngs
 Verilog 13, Yosys with read_slang and the IHP SG13G2 PDK under PDK_ROOT). `signoff run
 signoff/period_cap.toml` simulates every bench at the corners of the specification and holds each
 figure to its limit, with tdc_core simulated from its extracted layout. `signoff run
-signoff/tdc_core.toml` checks the drawn core alone: the kit's DRC, LVS, and the lsb row on the
-extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which is the one list of what is not met or
-not built.
+signoff/tdc_core.toml` checks the drawn core alone: the kit's DRC, LVS, the lsb row on the extracted
+netlist, and the start-up of its delay-locked loop from either end of its range. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which is the one list of what is not met or not built.
 
 ## Commands
 
@@ -71,17 +92,23 @@ On a fresh machine, from the project's root:
     make test          # the project's tests (Icarus benches, measurement scripts, netlister)
 
 `make test` installs requirements.txt into a venv under build/venv on its first run. Both were run
-on a fresh clone of commit 08da073 with an empty HOME: `make test` passed 138 tests, and `make
-conversion` printed t_ref = 621, t_sen = 716, ratio = 1.15298 and crossing times of 305.400 and
-352.590 ns (time_error_lsb 0.548), with tdc_core extracted, in about 25 minutes on one core of a machine that CI loaded.
+on a fresh clone of commit 808854f with an empty HOME: `make test` passed 215 tests, and
+`make conversion` printed t_ref = 621, t_sen = 716, ratio = 1.15298 and crossing
+times of 305.407 and 352.602 ns (time_error_lsb 0.582), with tdc_core extracted. The conversion took
+10 minutes on one core beside the last part of the CI run, and the set-up before it (venv, layout)
+about a minute.
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
-configuration in signoff/ (tdc_core on two cores beside period_cap) and prints signoff/pending. `make layout` draws tdc_core into
-build/layout/tdc_core.gds, and `make rules` measures the two kit rules that the project checks itself
-on it (LU.b and the space beside wide metal); `make test` runs both. `make trim` repeats the trim search at tt and
-27 C and writes benches/trim.inc. `make review-r1`, `review-r4` and `review-r5` are the review runs
-that stay outside CI, and `make tdc-fine` repeats the tdc bench at tt at a 5 ps step against its
-10 ps one.
+configuration in signoff/ (tdc_core beside period_cap, each starting enough runs at once that no long
+run starts last), prints the CPU minutes of every bench's runs and signoff/pending, and ends with
+the CPU time of the whole run. `make layout` draws tdc_core into build/layout/tdc_core.gds, and `make
+rules` measures the two kit rules that the project checks itself on it (LU.b and the space beside
+wide metal); `make test` runs both. `make trim` repeats the trim search at tt and 27 C and writes
+benches/trim.inc. `make review-r1`, `review-r4` and `review-r5` are the review runs that stay outside
+CI, and `make tdc-fine` repeats the tdc bench at tt at a 5 ps step against its 10 ps one. The lock
+start values in benches/lock_start.inc hold for the four corners of the specification; a run at
+another supply or temperature, such as `make review-r1`, starts from the nearest corner's value and
+its lock check voids it if the loop has not settled.
 
 ## Layout of the project
 
