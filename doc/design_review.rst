@@ -353,7 +353,7 @@ the others from scratch runs of this change with tdc_core extracted.
        50 ps. The whole, tdc and power benches start the loop capacitor near lock and check the loop
        before they measure. The whole bench stops when done rises. The start-up decks hold one line
        each. The tdc bench sweeps one stop a period from its checked lock. KLU solves the matrix.
-       CI starts enough runs at once that no long run starts last.
+       CI starts 24 of period_cap's runs at once, so the power run starts at the beginning.
      - CI run of 808854f: 68 minutes and 500 CPU-minutes, against 109 and 692 before; over the 60
        minutes and 360 CPU-minutes asked, and listed as ci_time with the attempts (see Run times).
        The whole runs take 10 CPU-minutes and the tdc runs 16, which the checked lock and one stop a

@@ -99,8 +99,8 @@ times of 305.407 and 352.602 ns (time_error_lsb 0.582), with tdc_core extracted.
 about a minute.
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
-configuration in signoff/ (tdc_core beside period_cap, each starting enough runs at once that no long
-run starts last), prints the CPU minutes of every bench's runs and signoff/pending, and ends with
+configuration in signoff/ (tdc_core beside period_cap, period_cap with 24 runs at once so that its
+power run starts at the beginning), prints the CPU minutes of every bench's runs and signoff/pending, and ends with
 the CPU time of the whole run. `make layout` draws tdc_core into build/layout/tdc_core.gds, and `make
 rules` measures the two kit rules that the project checks itself on it (LU.b and the space beside
 wide metal); `make test` runs both. `make trim` repeats the trim search at tt and 27 C and writes
