@@ -27,14 +27,11 @@ def line_delays(waves):
     Counting edges at tap 8 alone went wrong when the slow end swallowed the first pulses, so edges are followed tap by
     tap.
     """
-    level = waves["v(clk)"].max() / 2
-    if level < 0.25:
-        raise ValueError("the clock never swings")
+    level, period = line_lock.clock(waves)
     _, delays = line_lock.line_delays(waves, PREFIX, level)
     if len(delays) < SETTLED_CYCLES + 2:
         raise ValueError(f"only {len(delays)} edges reach tap 8")
-    clocks = wrdata.crossings(waves["time"], waves["v(clk)"], level)
-    return delays, float(np.median(np.diff(clocks)))
+    return delays, period
 
 
 def lock_figures(delays, period):

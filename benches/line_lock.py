@@ -16,6 +16,17 @@ TURNS = 2
 QUIET = 150e-12
 
 
+def clock(waves):
+    """Logic level and period of the clock column, in V and s."""
+    level = waves["v(clk)"].max() / 2
+    if level < 0.25:
+        raise ValueError("the clock never swings")
+    edges = wrdata.crossings(waves["time"], waves["v(clk)"], level)
+    if len(edges) < 3:
+        raise ValueError("fewer than three clock edges")
+    return level, float(np.median(np.diff(edges)))
+
+
 def columns(prefix):
     """Column names of the line input and taps 1 to 8 of the instance prefix, such as 'xdut.'."""
     return [f"v({prefix}line)"] + [f"v({prefix}s_{k})" for k in range(1, TAPS + 1)]

@@ -5,8 +5,6 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
 import line_lock
 import wrdata
 
@@ -23,17 +21,10 @@ def read_waves(path):
 def check(waves, until):
     """Mean error of eight stages against one period and their peak-to-peak swing, in s, over the window from
     CHECK_START to the first rising edge of cmp after it (until='stop') or to the end of the waves (until='end')."""
-    time = waves["time"]
-    level = waves["v(clk)"].max() / 2
-    if level < 0.25:
-        raise ValueError("the clock never swings")
-    clocks = wrdata.crossings(time, waves["v(clk)"], level)
-    if len(clocks) < 3:
-        raise ValueError("fewer than three clock edges")
-    period = float(np.median(np.diff(clocks)))
-    end = time[-1]
+    level, period = line_lock.clock(waves)
+    end = waves["time"][-1]
     if until == "stop":
-        stops = wrdata.crossings(time, waves["v(cmp)"], level)
+        stops = wrdata.crossings(waves["time"], waves["v(cmp)"], level)
         stops = stops[stops > CHECK_START]
         if not len(stops):
             raise ValueError("cmp never rises after the check opens")

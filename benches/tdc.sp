@@ -19,10 +19,9 @@ vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 
 * clock and stop
 * The stop period is 40 ps longer than the clock's, so its phase steps 40 ps a period; 110 stops cover one
-* period and 360 ps, for a line that still creeps during the sweep. The first stop lies just before a clock edge,
-* 15 cycles after the start. One stop a period
-* keeps both ends of every bin within a few periods of each other, so the loop's slow swing stays out of the
-* bin widths.
+* period and 360 ps, for a line that still creeps during the sweep. The first stop lies just before a clock
+* edge, 15 cycles after the start. One stop a period keeps both ends of every bin within a few periods of
+* each other, so the loop's slow swing stays out of the bin widths.
 vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clksrc clk 50
 vstop stopsrc 0 pulse(0 {vdd} {tsweep - 0.2n} 100p 100p 1.9n 4.04n)
