@@ -2,7 +2,9 @@ fine tdc, stop phase swept 40 ps a period over one clock period, from a checked 
 
 .include trim.inc
 .include lock_start.inc
-.param tmax=10p
+* 20 ps read the bins of 10 ps within one phase step at every corner and in two mismatch samples, and took
+* about 60% of the CPU time (doc/design_notes.rst, "Integration step")
+.param tmax=20p
 .param tsweep=61n
 .param stops=110
 
@@ -48,6 +50,10 @@ xload7 load7 tap_q7 vdd 0 sg13g2_buf_1
 * reltol 1e-3 keeps the runs within CI time; the sweep reads each bin only to its 40 ps phase step
 * KLU gave the same bins as Sparse 1.3 at tt in 8% less time (scratch runs)
 .option reltol=1e-3 rshunt=1e12 klu
+* only the nets that the control section and the post read are kept
+.save v(vdd) v(clk) v(stop) v(tap_q0) v(tap_q1) v(tap_q2) v(tap_q3) v(tap_q4) v(tap_q5) v(tap_q6) v(tap_q7)
++ v(xdut.line) v(xdut.s_1) v(xdut.s_2) v(xdut.s_3) v(xdut.s_4) v(xdut.s_5) v(xdut.s_6) v(xdut.s_7) v(xdut.s_8)
++ v(xdut.ck_1) v(xdut.ck_2) v(xdut.ck_3)
 .tran 10p {tsweep + stops*4.04n + 1n} 0 {tmax}
 
 * lsb_ps, dnl_lsb, the lock check and the stage delays come from benches/tdc_post.py. The interior bins are
@@ -59,11 +65,13 @@ reset
 
 * start correction
 * A mismatch sample can lock 30 mV from the corner's value, and the fine pump then takes over 100 cycles to
-* get there. A short first pass reads eight stages over cycles 11 to 13; where they are more than 250 ps from
-* the lock point (one period less 60 ps), the capacitor is started again, moved by the error over the line's
-* slope at tt (10 ps/mV), and the run starts afresh. Nearer starts are left alone: the first cycles' kick
-* lands the capacitor at much the same place from a start 20 mV either side (ff, -40 C).
-tran 50p 57n 0 50p
+* get there. The run pauses at 57 ns and reads eight stages over cycles 11 to 13; where they are more than
+* 250 ps from the lock point (one period less 60 ps), the capacitor is started again, moved by the error over
+* the line's slope at tt (10 ps/mV), and the run starts afresh. Nearer starts are left alone and the run goes
+* on: the first cycles' kick lands the capacitor at much the same place from a start 20 mV either side
+* (ff, -40 C).
+stop when time > 57n
+run
 meas tran supply_level find v(vdd) at=1n
 let half = supply_level/2
 meas tran line_11 trig v(xdut.line) val=$&half rise=11 targ v(xdut.s_8) val=$&half rise=11
@@ -71,17 +79,20 @@ meas tran line_12 trig v(xdut.line) val=$&half rise=12 targ v(xdut.s_8) val=$&ha
 meas tran line_13 trig v(xdut.line) val=$&half rise=13 targ v(xdut.s_8) val=$&half rise=13
 let start_error = (line_11 + line_12 + line_13)/3 - (4n - 60p)
 let start_shift = -start_error/10p*1m
-if abs(start_error) > 250p
-  alterparam vctrl_shift=$&start_shift
-end
 let start_error_ps = start_error/1p
 echo "start_error_ps = $&start_error_ps"
-reset
-run
+delete all
+if abs(start_error) > 250p
+  alterparam vctrl_shift=$&start_shift
+  reset
+  run
+else
+  resume
+end
 shell sh $ROOT/benches/cpu_seconds.sh
 
 * stop tree skew at the three branch nets, five stops into the sweep
-* the first pass's vectors went with its plot, so the level is read again
+* a restarted run has a plot of its own, so the level is read again
 meas tran supply_level find v(vdd) at=1n
 let half = supply_level/2
 meas tran stop_at_1 when v(xdut.ck_1)=$&half rise=5
