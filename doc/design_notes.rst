@@ -396,7 +396,17 @@ Integration step
    an arrival 1.2 ns before the true one, and the measurement, which took the first pair it found,
    printed a 1520 ps bin (DNL 1.61 LSB). The measurement now pairs each arrival with the nearest
    earlier arrival at the tap before, a test holds a lone sample to the known bins, and the bench
-   runs at a 10 ps step (`make tdc-fine` repeats it at 5 ps).
+   ran at a 10 ps step (`make tdc-fine` repeats it at 5 ps).
+
+   For CI's time the step was tried again at 20 and 25 ps (scratch runs of the tdc bench as of
+   commit fc6dae0, compared with the CI run of 808854f at 10 ps). At 20 ps tt and mismatch sample 2
+   read the same bins; ss_hot, ss_cold, ff_cold and sample 1 moved one to three bins by one 40 ps
+   phase step each, and dnl read 0.35, 0.37, 0.28 and 0.45 LSB against 0.37, 0.40, 0.28 and 0.41.
+   No lone sample appeared: every tap held one arrival of each edge, and tap 8's rising and tap 4's
+   falling arrival a second one where the sweep's last 360 ps read them again, as at 10 ps. At 25 ps two bins
+   at tt moved by one phase step, for 13% less time than 20 ps. The bench now runs at 20 ps, which
+   took 62% of the CPU time of 10 ps at tt side by side (511 against 820 s; the 10 ps run had the
+   machine to itself for its last third, so the ratio flatters it).
 
 Control
 -------
@@ -602,6 +612,27 @@ Stop rate in the tdc bench
    so both ends of every bin are read within a few periods of each other, and saves its time in the
    lock wait instead. tdc_post.py still reads interleaved sweeps.
 
+Mean LSB from the ends of the interior bins
+   tdc_core's own configuration runs the tdc bench only for its lsb row, the mean of the seven
+   interior bins, which is the span from the rising edge's arrival at tap 1 to its arrival at tap 8
+   over seven. A deck that swept only those two ends, 15 and 24 stops at 40 ps a period in two
+   windows, took 216 to 231 s against about 500 s at 20 ps (scratch runs at the four corners). It
+   was dropped. Its lock check window held 46 cycles, and at ff_cold, where the loop swings by 300 ps
+   over eight stages and passes its mean every 25 to 30 cycles (cycles 28, 59 and 83 of the full
+   sweep's window), the line passed its mean once, at cycle 23, and the check voided the run. The
+   check's window cannot be shortened without easing it, and with stops only at its two ends the
+   run would still last as long as the full sweep. At tt it read 468.57 ps against the full sweep's
+   480.00: tap 1's arrival 20 ps later and tap 8's 60 ps earlier, where the loop sat elsewhere in
+   its swing.
+
+CPU time under load
+   The CPU time of a run grows with the number of runs beside it, which share the 8 MiB cache and
+   the memory. The tdc bench at tt cut to 12 stops (110 ns) took 78 s alone and two at once, 92 s
+   four at once, 99 s six at once, 112 s eight at once and 106 s sixteen at once (scratch runs on
+   this machine's 8 cores). Yet the work done in a given time is still greatest sixteen at once
+   (0.074 runs a second, against 0.065 eight at once and 0.013 alone), so CI keeps all its runs
+   going at once, and its CPU minutes stand about 40% above those of the same runs alone.
+
 Linear solver
    KLU in place of Sparse 1.3 took 683 s against 746 s for the tdc bench at tt and read the same
    bins, lock error and swing (scratch runs side by side). The whole, tdc, power and start-up decks
@@ -614,8 +645,8 @@ Mismatch samples and the near-lock start
    the reference stop, and four of the tdc samples had not settled by the end of the sweep, one of
    them 5% fast (scratch runs of both benches with eight samples). The lock check opened at 20 ns,
    where the bias nodes were still following the started capacitor, and that alone failed whole
-   sample 3; it now opens at 40 ns, and all eight whole samples pass. The tdc bench now runs a first
-   pass of 14 cycles at a 50 ps step and reads eight stages over cycles 11 to 13. Where they lie more
+   sample 3; it now opens at 40 ns, and all eight whole samples pass. The tdc bench then ran a first
+   pass of 14 cycles at a 50 ps step and read eight stages over cycles 11 to 13. Where they lie more
    than 250 ps from the lock point it moves the start by the error over the line's slope at tt
    (10 ps/mV) and starts the run again, which brought the sample 267 ps fast to lock. At 150 ps the
    correction also fired at ff_cold, where the first cycles' kick lands the capacitor at much the
@@ -624,3 +655,8 @@ Mismatch samples and the near-lock start
    with 103 a line still creeping by 150 ps ran away from the sweep's start and tap 8's arrival was
    never crossed. The whole bench takes no first pass, since its measures would fail in it and void
    the run.
+
+   The first pass has since been folded into the run: the tdc bench pauses at 57 ns, reads the
+   same three cycles, and goes on where no restart is needed (ngspice's stop and resume), so a run
+   that keeps its start simulates its first 57 ns once. In the CI run of 86260b4 only mismatch
+   sample 1, 260 ps fast at the 20 ps step, restarted.

@@ -352,12 +352,13 @@ the others from scratch runs of this change with tdc_core extracted.
        (design notes, "Rejected time points in the whole bench"); the whole and power benches run at
        50 ps. The whole, tdc and power benches start the loop capacitor near lock and check the loop
        before they measure. The whole bench stops when done rises. The start-up decks hold one line
-       each. The tdc bench sweeps one stop a period from its checked lock. KLU solves the matrix.
-       CI starts 24 of period_cap's runs at once, so the power run starts at the beginning.
-     - CI run of 808854f: 68 minutes and 500 CPU-minutes, against 109 and 692 before; over the 60
-       minutes and 360 CPU-minutes asked, and listed as ci_time with the attempts (see Run times).
-       The whole runs take 10 CPU-minutes and the tdc runs 16, which the checked lock and one stop a
-       period set.
+       each. The tdc bench sweeps one stop a period from its checked lock, at a 20 ps maximum step,
+       keeps only the nets it reads, and reads its start from the run itself. KLU solves the
+       matrix. CI starts 24 of period_cap's runs at once, so the power run starts at the beginning.
+     - CI run of 86260b4: 49 minutes and 370 CPU-minutes, against 68 and 500 (808854f) and 109 and
+       692 (08da073) before; within the 60 minutes asked and 10 CPU-minutes over the 360, so ci_time
+       stays listed with its four attempts (see Run times). The whole runs take 9.4 CPU-minutes and
+       the tdc runs 8.6.
    * - G2
      - Power 475 uW at tt against 300.
      - high
@@ -382,9 +383,9 @@ the others from scratch runs of this change with tdc_core extracted.
      - medium
      - The tdc sweep starts from a checked lock and prints the loop's swing during the sweep; the
        power bench starts locked, checks the loop over its run and counts the clock source's power.
-     - tdc bench, CI: the loop's swing during the sweep is 15.3 ps a stage at tt, 8.1 at ss_hot, 10.4
-       at ss_cold and 36.8 at ff_cold, and every run passed its lock check; lsb 468.6 to 480.0 ps and
-       dnl 0.25 to 0.40 LSB at the corners, 0.28 to 0.45 LSB over the eight samples. Power bench: see
+     - tdc bench, CI: the loop's swing during the sweep is 16.0 ps a stage at tt, 7.1 at ss_hot, 9.4
+       at ss_cold and 37.2 at ff_cold, and every run passed its lock check; lsb 468.6 to 480.0 ps and
+       dnl 0.25 to 0.37 LSB at the corners, 0.25 to 0.45 LSB over the eight samples. Power bench: see
        G2, lock error -58.0 ps and swing 191.0 ps over the run.
    * - G6
      - At ss_cold both digital times land about 0.46 ns after the comparator edge.
@@ -399,11 +400,11 @@ the others from scratch runs of this change with tdc_core extracted.
      - medium
      - With the power redesign; the tdc bench prints each stage's delay for a rising and a falling
        input.
-     - Tdc bench, CI: at tt a stage takes 521 to 545 ps for a rising input and 436 to 455 ps for a
-       falling one, at ff_cold 531 to 571 against 413 to 435 ps, and at ss_hot and ss_cold the two lie
-       within 20 ps (477 to 498 ps). The bins alternate at every corner (280 to 360 against 640 ps at
-       ss_cold), so at the slow corners the flip-flops, not the stages, set it. dnl margin 20% at
-       ss_cold and 10% in sample 2, against the 40% asked; listed with the power redesign.
+     - Tdc bench, CI: at tt a stage takes 521 to 544 ps for a rising input and 435 to 455 ps for a
+       falling one, at ff_cold 532 to 572 against 415 to 436 ps, and at ss_hot and ss_cold the two lie
+       within 20 ps (475 to 499 ps). The bins alternate at every corner (320 to 360 against 600 to
+       640 ps at ss_cold), so at the slow corners the flip-flops, not the stages, set it. dnl margin
+       27% at ss_cold and 10% in sample 2, against the 40% asked; listed with the power redesign.
 
 Crossings
 ---------
@@ -505,69 +506,99 @@ figures and the cause.
      - one deck with both starts: at tt both swing by 113 ps, no figure
      - fast start 115 ps, slow start 120 ps at tt, no figure
      - the same loop; each start now has its own rows
+   * - tdc, 20 ps step, read nets saved, start read from the run itself (commit 86260b4)
+     - 10 ps (CI run of 808854f): bins 400, 560, 440, 600, 360, 600, 400 ps at tt; dnl 0.25, 0.37,
+       0.40 and 0.28 LSB at tt, ss_hot, ss_cold and ff_cold, 0.41 and 0.45 in samples 1 and 2
+     - 20 ps (scratch runs at the four corners and in samples 1 and 2): the same bins at tt and in
+       sample 2; at ss_hot bins 4, 5 and 7, at ss_cold 6 and 7, at ff_cold 5 and 6, in sample 1
+       bin 1, each one 40 ps phase step off; dnl 0.25, 0.35, 0.37, 0.28, 0.40 and 0.45 LSB; lsb
+       474.3 ps at ss_hot against 468.6 and 468.6 in sample 1 against 474.3, the rest the same
+     - a time-saving change: every bin within one phase step. The 20 ps step places the line's
+       edges a few ps from where 10 ps does, and a stop within that of a flip-flop's decision point
+       reads the next step; the loop's swing over eight stages also differs by up to 8 ps between
+       the runs. Sample 1, the one run that restarts, reads its start error at 20 ps now (260 ps
+       fast, against 267 ps from the 50 ps first pass) and restarts 0.7 mV apart. The 20 ps runs
+       took about 60% of the CPU time of 10 ps at tt (doc/design_notes.rst, "Integration step")
 
 Run times
 ---------
 
-Runs, CPU minutes a run and CPU minutes of each bench in the clean-clone CI run of 808854f, from the CPU time that each deck
-prints (benches/run_times.py). Both configurations start their runs at once, so a run's wall time in
-CI is longer than its CPU time.
+Runs, CPU minutes a run and CPU minutes of each bench in the clean-clone CI runs of 86260b4 and, for
+comparison, 808854f, from the CPU time that each deck prints (benches/run_times.py). Both
+configurations start their runs at once, so a run's wall time in CI is longer than its CPU time, and
+its CPU time is about 40% longer than alone, since the runs share the cache and the memory (design
+notes, "CPU time under load").
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 8 14 14
+   :widths: 16 12 6 14 16 14
 
    * - Bench
      - Configuration
      - Runs
-     - CPU minutes a run
-     - CPU minutes
+     - CPU minutes a run, 86260b4
+     - CPU minutes, 86260b4
+     - CPU minutes, 808854f
    * - whole
      - period_cap
      - 14
-     - 9.7 (12.3 at most)
+     - 9.4 (11.7 at most)
+     - 131.0
      - 135.9
    * - tdc
      - period_cap
      - 12
-     - 15.8 (16.5)
+     - 8.5 (9.5)
+     - 102.1
      - 189.2
    * - tdc
      - tdc_core
      - 4
-     - 16.0 (16.8)
+     - 8.7 (9.1)
+     - 34.7
      - 63.8
    * - dll_fast
      - tdc_core
      - 4
-     - 9.0 (10.4)
+     - 8.8 (9.9)
+     - 35.1
      - 36.1
    * - dll_slow
      - tdc_core
      - 4
-     - 9.3 (10.0)
+     - 8.2 (9.0)
+     - 32.9
      - 37.3
    * - power
      - period_cap
      - 1
-     - 19.9
+     - 18.2
+     - 18.2
      - 19.9
    * - ramp, supply, tspc_setup and its fault, logic, DRC, LVS, extraction, build and make test
      - both
-     - 
+     -
      - not printed
-     - 17.5 (the rest of the run's 499.7)
+     - 16.2 (the rest of the run's 370.2)
+     - 17.5 (of 499.7)
 
-The run took 4087 s: 3949 s for period_cap's checks and 3712 s for tdc_core's beside them, the rest
-for the build and `make test`. The last tdc runs of period_cap's queue set its end, since its rows
-put them after the whole runs; `make conversion` ran on one core beside the last 18 minutes, when
-fewer runs than cores were left.
+The run of 86260b4 took 2951 s (49 minutes) and 370.2 CPU-minutes: 2833 s for period_cap's checks
+and 2786 s for tdc_core's beside them, the rest for the build and `make test`. Only the tdc bench
+changed between the two runs; the other benches' CPU minutes moved by up to 12% (dll_slow) with the
+load beside them. period_cap's power run set the end: it started at the beginning, among 32 runs on
+8 cores, and ran alone for its last minute or so. The four attempts, in doc/design_notes.rst, are the
+near-lock start with its lock check, the 50 ps step and KLU in the whole and power benches ("Kick at
+a near-lock start", "Rejected time points in the whole bench", "Linear solver"), more stops a period
+in the tdc bench ("Stop rate in the tdc bench"), and the tdc bench's 20 ps step, saved nets and
+start read from the run itself ("Integration step", "Mismatch samples and the near-lock start"); an
+lsb deck that swept only the ends of the interior bins was dropped ("Mean LSB from the ends of the
+interior bins").
 
 The specification's remaining benches are estimated from these figures. The agreement bench runs
-the whole circuit at 2.0 pF at the four corners, about 4 x 11 = 44 CPU minutes, and block runs for
-the model of about 2 more. The noise bench is .noise of the comparator and the mirror at 125 C, under
-a minute. The logic bench is Icarus, under a minute. The flow runs OpenROAD on the control once, on
-one core, estimated at 10 to 20 minutes. Together they add about 65 CPU minutes. At the 92% use of
-the cores that this run reached (500 CPU-minutes in 68 minutes on 8 cores), that is about 9 minutes
-more, about 77 minutes in all, over the 75 minutes asked; the agreement bench's whole runs would
-have to start at the beginning beside the tdc runs.
+the whole circuit at 2.0 pF at the four corners, about 4 x 10 = 40 CPU minutes at this run's 9.4 a
+whole run (11.7 at most), and block runs for the model of about 2 more. The noise bench is .noise of
+the comparator and the mirror at 125 C, under a minute. The logic bench is Icarus, under a minute.
+The flow runs OpenROAD on the control once, on one core, estimated at 10 to 20 minutes. Together they
+add about 65 CPU minutes, to about 435. At the 94% use of the cores that this run reached (370.2
+CPU-minutes in 49.2 minutes on 8 cores), that is about 9 minutes more, about 58 minutes in all,
+within the 75 minutes asked, and over the 360 CPU-minutes by about 75.

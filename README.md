@@ -24,8 +24,8 @@ kit's device cells and signed off extracted.
 ## Results
 
 tdc_core is simulated from its extracted layout in every bench that holds it, with the other blocks
-as schematics. Every figure below comes from the clean-clone `.ci/run` of commit 808854f, started on
-2026-12-26 at 11:11. It took 68 minutes and 500 CPU-minutes on 8 cores, and ended with SIGNOFF OPEN
+as schematics. Every figure below comes from the clean-clone `.ci/run` of commit 86260b4, started on
+2026-12-26 at 14:45. It took 49 minutes and 370 CPU-minutes on 8 cores, and ended with SIGNOFF OPEN
 for period_cap (11 of 18 rows met, the seven failures all listed in signoff/pending) and SIGNOFF OPEN
 for tdc_core (DRC, LVS, the lsb row and the layout fault pass, the start-up rows are open). Rows that
 are missed or not built stand in signoff/pending with their reasons. The power figure is analog
@@ -40,9 +40,9 @@ are missed or not built stand in signoff/pending with their reasons. The power f
 | supply | 0.1% of span | 0.004 | 0.020 | 0.041 | 0.027 |
 | conversion_time, 4.0 pF | 1200 ns | | 1048 | 1040 | |
 | power | 300 uW | **489.0, missed** | | | |
-| lsb | 425 to 575 ps | 480.0 | 468.6 | 468.6 | 480.0 |
-| dnl | 0.5 LSB | 0.25 | 0.37 | 0.40 | 0.28 |
-| dnl_mismatch, 8 samples | 0.5 LSB | 0.28 to 0.45 | | | |
+| lsb | 425 to 575 ps | 480.0 | 474.3 | 468.6 | 480.0 |
+| dnl | 0.5 LSB | 0.25 | 0.35 | 0.37 | 0.28 |
+| dnl_mismatch, 8 samples | 0.5 LSB | 0.25 to 0.45 | | | |
 | noise, noise_stretch | 4, 3 fF rms | not built | | | |
 | model_agreement | 7 fF | not built | | | |
 | logic_bench | 0 | not built | | | |
@@ -50,7 +50,7 @@ are missed or not built stand in signoff/pending with their reasons. The power f
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | not built | | | |
 | tspc_setup_skew (own row, schematic of tspc_ff) | 30 ps | 1.6 | 7.4 | 24.7 | 8.9 |
 | tdc_core: DRC, LVS, layout fault | clean, match, caught | pass | | | |
-| tdc_core: lsb | 425 to 575 ps | 480.0 | 468.6 | 468.6 | 480.0 |
+| tdc_core: lsb | 425 to 575 ps | 480.0 | 474.3 | 468.6 | 480.0 |
 | tdc_core: dll_fast_lock (own row) | 200 cycles | **no figure, swings 115 ps** | 38 | 143 | **no figure, swings 238 ps** |
 | tdc_core: dll_fast_dither (own row) | 5 ps | **no figure** | 3.96 | 4.92 | **no figure** |
 | tdc_core: dll_fast_phase_error (own row) | 40 ps | **no figure** | **74.9** | **59.1** | **no figure** |
@@ -67,11 +67,13 @@ is common to both ramps within 25 ps at 2.0 pF (at 4.0 pF the sensor ramp's slow
 d (1 - ratio) / t_ref, where d is the delay: at tt (ratio 1.153, t_ref 311 ns) that is 1.6e-4 of the
 ratio, about 0.4 fF at 2.35 pF of reference node.
 
-The tdc bench also prints each stage's delay for a rising and a falling input. A stage whose input rises takes 521 to 545 ps at tt and
-a falling input 436 to 455 ps, and 531 to 571 against 413 to 435 ps at ff_cold, while at ss_hot and ss_cold
-the two edges lie within 20 ps of each other (477 to 498 ps). The tap bins still alternate at the
-slow corners (280 to 360 ps against 640 ps at ss_cold), so there the flip-flops' decision, not the
-stages, sets the alternation.
+The tdc bench also prints each stage's delay for a rising and a falling input. A stage whose input
+rises takes 521 to 544 ps at tt and a falling input 435 to 455 ps, and 532 to 572 against 415 to
+436 ps at ff_cold, while at ss_hot and ss_cold the two edges lie within 20 ps of each other (475 to
+499 ps). The tap bins still alternate at the slow corners (320 to 360 ps against 600 to 640 ps at
+ss_cold), so there the flip-flops' decision, not the stages, sets the alternation. The bench runs at
+a 20 ps maximum step, which read every bin within one 40 ps phase step of the 10 ps step it replaced
+(doc/design_review.rst, "Bench changes and their figures").
 
 ## Sign-off
 
@@ -92,11 +94,10 @@ On a fresh machine, from the project's root:
     make test          # the project's tests (Icarus benches, measurement scripts, netlister)
 
 `make test` installs requirements.txt into a venv under build/venv on its first run. Both were run
-on a fresh clone of commit 808854f with an empty HOME: `make test` passed 215 tests, and
-`make conversion` printed t_ref = 621, t_sen = 716, ratio = 1.15298 and crossing
-times of 305.407 and 352.602 ns (time_error_lsb 0.582), with tdc_core extracted. The conversion took
-10 minutes on one core beside the last part of the CI run, and the set-up before it (venv, layout)
-about a minute.
+on fresh clones of commit 86260b4 with an empty HOME: `make test` passed 215 tests (in the CI run),
+and `make conversion` printed t_ref = 621, t_sen = 716, ratio = 1.15298 and crossing
+times of 305.407 and 352.602 ns (time_error_lsb 0.582), with tdc_core extracted. It took 7 minutes
+(413 s) on an otherwise idle machine, the set-up (venv, layout) included.
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in signoff/ (tdc_core beside period_cap, period_cap with 24 runs at once so that its
@@ -105,7 +106,7 @@ the CPU time of the whole run. `make layout` draws tdc_core into build/layout/td
 rules` measures the two kit rules that the project checks itself on it (LU.b and the space beside
 wide metal); `make test` runs both. `make trim` repeats the trim search at tt and 27 C and writes
 benches/trim.inc. `make review-r1`, `review-r4` and `review-r5` are the review runs that stay outside
-CI, and `make tdc-fine` repeats the tdc bench at tt at a 5 ps step against its 10 ps one. The lock
+CI, and `make tdc-fine` repeats the tdc bench at tt at a 5 ps step against its 20 ps one. The lock
 start values in benches/lock_start.inc hold for the four corners of the specification; a run at
 another supply or temperature, such as `make review-r1`, starts from the nearest corner's value and
 its lock check voids it if the loop has not settled.
