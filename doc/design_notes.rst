@@ -399,7 +399,7 @@ Integration step
    ran at a 10 ps step (`make tdc-fine` repeats it at 5 ps).
 
    For CI's time the step was tried again at 20 and 25 ps (scratch runs of the tdc bench as of
-   commit fc6dae0, compared with the CI run of 808854f at 10 ps). At 20 ps tt and mismatch sample 2
+   commit fc6dae0, tdc_core extracted, compared with the CI run of 808854f at 10 ps). At 20 ps tt and mismatch sample 2
    read the same bins; ss_hot, ss_cold, ff_cold and sample 1 moved one to three bins by one 40 ps
    phase step each, and dnl read 0.35, 0.37, 0.28 and 0.45 LSB against 0.37, 0.40, 0.28 and 0.41.
    No lone sample appeared: every tap held one arrival of each edge, and tap 8's rising and tap 4's
@@ -616,7 +616,7 @@ Mean LSB from the ends of the interior bins
    tdc_core's own configuration runs the tdc bench only for its lsb row, the mean of the seven
    interior bins, which is the span from the rising edge's arrival at tap 1 to its arrival at tap 8
    over seven. A deck that swept only those two ends, 15 and 24 stops at 40 ps a period in two
-   windows, took 216 to 231 s against about 500 s at 20 ps (scratch runs at the four corners). It
+   windows, took 216 to 231 s against about 500 s at 20 ps (scratch runs at the four corners, tdc_core extracted). It
    was dropped. Its lock check window held 46 cycles, and at ff_cold, where the loop swings by 300 ps
    over eight stages and passes its mean every 25 to 30 cycles (cycles 28, 59 and 83 of the full
    sweep's window), the line passed its mean once, at cycle 23, and the check voided the run. The
