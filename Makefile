@@ -39,7 +39,7 @@ rules: $(BUILD)/layout/tdc_core.gds
 	$(VENV)/bin/python layout/rule_check.py $< --cell tdc_core
 
 test: rtl venv rules
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests model/tests
 
 conversion: all
 	$(SIGNOFF) sim signoff/period_cap.toml whole --corner tt --samples 0 --at csense=2e-12 --out $(BUILD)/conversion

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Codes, ratio and crossing times of one whole-bench conversion, read from the run.log that signoff sim leaves."""
 
-import math
-import re
 import sys
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+import spice_run
+
 NAMES = ["t_ref", "t_sen", "crossing_ref_ns", "crossing_sen_ns", "stop_ref_ns", "stop_sen_ns",
          "time_error_lsb", "done_level", "err_level"]
 
@@ -20,15 +19,7 @@ def find_log(folder):
 
 def read_values(text):
     """{name: value} for NAMES; raises on a missing, repeated or unparsed value."""
-    values = {}
-    for name in NAMES:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if len(found) != 1:
-            raise ValueError(f"the log holds {len(found)} lines '{name} = ...', not one")
-        if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
-            raise ValueError(f"{name} = {found[0]} is not a number")
-        values[name] = float(found[0])
-    return values
+    return spice_run.values(text, NAMES)
 
 
 def report(values):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""CPU minutes of each bench's ngspice runs, from the CPU time that benches/cpu_seconds.sh prints into each run.log."""
+"""CPU minutes of each bench's ngspice runs, from the CPU time that benches/cpu_seconds.sh prints into each run.log
+and that a command bench prints for its own ngspice runs into its command.log."""
 
 import re
 import sys
@@ -18,7 +19,8 @@ def run_minutes(log):
 def table(folder):
     """{(configuration, bench): [CPU minutes of each run, None where unknown]} under a signoff output folder."""
     benches = {}
-    for log in sorted(Path(folder).glob("*/spec/*/*/run.log")):
+    logs = list(Path(folder).glob("*/spec/*/*/run.log")) + list(Path(folder).glob("*/spec/*/*/command.log"))
+    for log in sorted(logs):
         key = (log.parents[3].name, log.parents[1].name)
         benches.setdefault(key, []).append(run_minutes(log))
     return benches

@@ -7,6 +7,7 @@ fine tdc, stop phase swept 40 ps a period over one clock period, from a checked 
 .param tmax=20p
 .param tsweep=61n
 .param stops=110
+.param phase_step=40p
 
 * supply, bias and controls
 vsupply supply 0 {vdd}
@@ -26,7 +27,7 @@ vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
 * each other, so the loop's slow swing stays out of the bin widths.
 vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clksrc clk 50
-vstop stopsrc 0 pulse(0 {vdd} {tsweep - 0.2n} 100p 100p 1.9n 4.04n)
+vstop stopsrc 0 pulse(0 {vdd} {tsweep - 0.2n} 100p 100p 1.9n {4n + phase_step})
 rstop stopsrc stop 50
 
 xdut vdd 0 clk line_en stop ib trim0 trim1 trim2 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 tap_q7 tdc_core
@@ -54,7 +55,7 @@ xload7 load7 tap_q7 vdd 0 sg13g2_buf_1
 .save v(vdd) v(clk) v(stop) v(tap_q0) v(tap_q1) v(tap_q2) v(tap_q3) v(tap_q4) v(tap_q5) v(tap_q6) v(tap_q7)
 + v(xdut.line) v(xdut.s_1) v(xdut.s_2) v(xdut.s_3) v(xdut.s_4) v(xdut.s_5) v(xdut.s_6) v(xdut.s_7) v(xdut.s_8)
 + v(xdut.ck_1) v(xdut.ck_2) v(xdut.ck_3)
-.tran 10p {tsweep + stops*4.04n + 1n} 0 {tmax}
+.tran 10p {tsweep + stops*(4n + phase_step) + 1n} 0 {tmax}
 
 * lsb_ps, dnl_lsb, the lock check and the stage delays come from benches/tdc_post.py. The interior bins are
 * the seven from the rising clock edge's arrival at tap 1 to its arrival at tap 8; the bin from tap 8 round

@@ -57,10 +57,31 @@ Second-stage trip point
    offset). The device was resized to 40 um for 16 uA at balance.
 
 Noise
-   Integrated input noise is 215 uV rms at 125 C (scratch .noise, 1 kHz to 10 GHz at the
-   first-stage output divided by its gain of 20) against 80 uV. It is white noise of the pair and
-   loads. Meeting 80 uV at this delay needs about 25 to 30 uA a side with low-gm/Id loads, beyond
-   the 30 uW budget. The figure stays open until the noise bench defines it.
+   The comparator_noise bench reads the first stage's output noise over its own band above 1 MHz,
+   referred to the input by its low-frequency gain, at the balance point. The first cut read 194 uV
+   rms at ss and 125 C (215 uV in an earlier scratch run that integrated from 1 kHz), 70% of it from
+   the pair and 24% from the loads. A 44 uA tail, a 48u/0.3u pair (gm/Id 16.6 at ss, 125 C) and
+   8u/1.2u loads bring it to 94.6, 95.1 and 95.3 uV at tt, ss and ff at 125 C (scratch runs of the
+   bench). About 39 uV of that comes from the bench's 2 kohm threshold source and 100 ohm input
+   resistor, and the pair's gate current noise in the PSP model adds a flat term of about 26 uV a
+   device. The figure misses the 80 uV budget and is listed.
+
+   Recovery from overdrive set the limit, not the delay. A longer first-stage time constant slows
+   the recovery as fast as it lowers the noise, and a first stage tuned for 90 uV recovered in more
+   than 8 ns. A fast second stage (30 uA from a 0.2 um device, driven by a 0.3 um input device) gave
+   the first stage about 1 ns more. The loads cannot go much below gm/Id 9, since the pair keeps only
+   0.12 V above its vdsat at ss, 125 C, so 80 uV needs about 1.5 times the first-stage current at the
+   same time constant.
+
+   That fast second stage with a weak buffer pull-up moved the delay by 0.43 ns from 1.08 to 1.32 V
+   at ss, -40 C, because the pull-up is slow at 1.08 V. A 16u/8u buffer with a low trip point and the
+   short xm8 bring it to 0.21 ns, against 0.31 ns for the first cut and the 0.1 ns budget. The
+   comparator draws 46.1 uA at tt before the crossing (55.3 uW), 27.8 uA more than the first cut, and
+   its second stage draws about 30 uA more from each crossing until the ramp is reset.
+
+   In this kit's model a 64 um PMOS drawn in one or two fingers reads a threshold 0.15 to 0.25 V
+   higher than the same width in 4 to 32 fingers, so no finger of the comparator is wider than
+   10 um.
 
 Fine converter
 --------------
@@ -442,6 +463,32 @@ Reset release
    released synchronously by the system. Idle with start low is a fixed point, so a release that
    reaches some flip-flops a cycle late does no harm, but a start asserted in the release cycle is
    not covered.
+
+Model
+-----
+
+Mirror noise shared by the ramps
+   Counted on each ramp alone, the mirror's output device gave 2.78 fF at ss_hot and 125 C, twice
+   its budget, and the noise total read 5.41 fF with the first comparator (scratch run of the noise
+   bench). Its current noise has a flicker corner near 1 MHz, and noise slower than the ramps moves
+   both crossing times by the same fraction, which the ratio cancels. The model now draws the two
+   ramps' mirror errors with the correlation that the PSD gives over their windows and the nine
+   cycles between them (0.72 at ss_hot), and the term reads 1.48 fF.
+
+Comparator delay against slope
+   The delay was first fitted as d0 + k / sqrt(S) over the reference and the 1.0, 3.0 and 4.0 pF
+   ramps of the model's own ramp run. k came out negative at every corner, and with the comparator
+   spent on noise the delay at ff, 125 C fell from 4.49 ns at 1.46 V/us to 2.96 ns at 0.46 V/us
+   (scratch run of the noise bench): the comparator trips a millivolt or two before the threshold,
+   and that offset over the slope is a term of its own. With the comparator pair at its first-cut
+   width (the model fault) the two-term fit missed its 5% residual check, and the bench stopped. The
+   fit now carries the offset as a third term, d0 + k / sqrt(S) + V_os / S, and reads V_os of -1.5
+   to -3.0 mV at the four corners, with the model's comparator edges within 0.21 ns of the whole
+   circuit's (scratch runs of the agreement bench).
+
+Sensor values of the model's ramp run
+   The ramp run takes 1.0, 3.0 and 4.0 pF and leaves out 2.0 pF, the agreement row's value, so that
+   the model predicts that crossing rather than repeating it.
 
 Benches
 -------

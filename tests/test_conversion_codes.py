@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "conversion_codes.py"
 CASE = ROOT / "tests" / "cases" / "whole_run.log"
+sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("conversion_codes", SCRIPT)
 conversion_codes = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(conversion_codes)

@@ -5,9 +5,9 @@ from pathlib import Path
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "run_times.py"
 
 
-def write_log(folder, configuration, bench, point, seconds):
+def write_log(folder, configuration, bench, point, seconds, name="run.log"):
     """A run.log with one CPU line for each value in seconds, each the total so far, among lines ngspice also prints."""
-    path = Path(folder) / configuration / "spec" / bench / point / "run.log"
+    path = Path(folder) / configuration / "spec" / bench / point / name
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["Circuit: period_cap", "", "No. of Data Rows : 8854"]
     for value in seconds:
@@ -71,3 +71,15 @@ def test_wrong_argument_count_fails(tmp_path):
         assert done.returncode != 0
         assert "usage" in done.stderr
         assert done.stdout == ""
+
+
+def test_command_benches_count(tmp_path):
+    write_log(tmp_path, "period_cap", "agreement", "tt", ["720.0"], name="command.log")
+    write_log(tmp_path, "period_cap", "agreement", "ss_hot", ["1080.0"], name="command.log")
+    write_log(tmp_path, "period_cap", "ramp", "tt", ["60.0"])
+
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    table, total = rows(done.stdout)
+    assert table == {("period_cap", "agreement"): ["2", "30.0", "18.0"], ("period_cap", "ramp"): ["1", "1.0", "1.0"]}
+    assert total == ["31.0"]

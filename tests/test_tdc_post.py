@@ -116,9 +116,10 @@ def test_deck_schedule_forms_one_sweep(tmp_path):
     deck = DECK.read_text().splitlines()
     assert ".param tsweep=61n" in deck
     assert ".param stops=110" in deck
+    assert ".param phase_step=40p" in deck
     assert "vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)" in deck
-    assert "vstop stopsrc 0 pulse(0 {vdd} {tsweep - 0.2n} 100p 100p 1.9n 4.04n)" in deck
-    assert ".tran 10p {tsweep + stops*4.04n + 1n} 0 {tmax}" in deck
+    assert "vstop stopsrc 0 pulse(0 {vdd} {tsweep - 0.2n} 100p 100p 1.9n {4n + phase_step})" in deck
+    assert ".tran 10p {tsweep + stops*(4n + phase_step) + 1n} 0 {tmax}" in deck
 
     stops, phase, period, level, sweeps = tdc_post.stop_phases(
         tdc_post.read_waves(write_sweep(tmp_path, rise=560 * PS, fall=440 * PS)))

@@ -75,6 +75,38 @@ ss_cold), so there the flip-flops' decision, not the stages, sets the alternatio
 a 20 ps maximum step, which read every bin within one 40 ps phase step of the 10 ps step it replaced
 (doc/design_review.rst, "Bench changes and their figures").
 
+## Model
+
+The Python package under model/ is the conversion written as its equations. Each ramp crosses the
+threshold at (C + C_node) x V_th / I after the clock edge that releases it, the comparator fires
+d0 + k / sqrt(S) + V_os / S later on a ramp of slope S, and the stop reaches the flip-flops after the
+stop path less the clock's delay into the line. The counter and the fine converter quantize that
+time into the measured code bins, the digital time is read at the bin centre, and the ratio is
+t_sen / t_ref. Noise enters as jitter on each ramp: the comparator's input noise over the slope,
+the mirror's output current noise over the ramp's own window (correlated between the two ramps by
+their spacing, so that slow noise cancels in the ratio), and kT/C at the release. The model's
+decoders and fits have their own tests in model/tests, which `make test` runs.
+
+The model takes its parameters from block runs that its two benches make at the corner they judge,
+through the netlists that signoff supplies:
+
+| Run | Deck | Gives |
+|---|---|---|
+| ramp path at 1.0, 3.0 and 4.0 pF and the reference | benches/model_ramps.sp | current, node capacitances, reference capacitance, comparator delay against slope |
+| stop path of tdc_core | benches/stop_path.sp | stop tree delay less the clock's delay into the line |
+| comparator at its balance point | benches/comparator_noise.sp | input noise (.noise) |
+| charge source at 0.15 V | benches/mirror_noise.sp | output current noise spectrum (.noise) |
+| fine converter, 55 stops 80 ps apart | benches/tdc.sp | code bin widths, from a checked lock |
+
+The noise bench (benches/noise.py) simulates 20,000 conversions of a 4.0 pF sensor at 125 C with a
+fixed seed and prints their spread as noise.noise_ff, with each term apart. ngspice has no periodic
+noise analysis, so this is an estimate from .noise. The agreement bench (benches/agreement.py)
+runs the whole circuit at 2.0 pF from the whole bench's near-lock start, prints the model's and the
+circuit's crossing and comparator times side by side, and reads the difference of the model's
+unquantized ratio and the circuit's code ratio as capacitance (agreement.model_error_ff). The
+figures named model_, the jitter terms and the fF figures come from the model, those named circuit_
+from the whole circuit, and the rest (lock, code widths, comparator noise) from the block runs.
+
 ## Sign-off
 
 The project is signed off by `signoff`, a tool it needs on the machine (with ngspice 45, Icarus
