@@ -11,6 +11,7 @@ import spice_run
 
 sys.path.insert(0, str(spice_run.ROOT))
 from model.decode import codes_to_ratio  # noqa: E402
+from model.inl import inl_sweep  # noqa: E402
 
 SENSOR = 2e-12
 WHOLE = ["code_ref", "code_sen", "crossing_ref_ns", "crossing_sen_ns", "stop_ref_ns", "stop_sen_ns", "done_level",
@@ -54,12 +55,23 @@ def report(transfer, circuit):
     ]
 
 
+def write_inl(path, transfer):
+    """The model's INL over 2 to 4 pF in 101 steps, written for the datasheet's plot; returns the worst magnitude."""
+    sensors, inl = inl_sweep(transfer)
+    lines = ["sensor_pf,stop_time_ns,inl_pct"]
+    lines += [f"{sensor * 1e12:.4f},{transfer.sensor_time(sensor) * 1e9:.4f},{value:.6f}"
+              for sensor, value in zip(sensors, inl)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return float(max(abs(inl)))
+
+
 def main():
     folder, header, netlist, _ = model_blocks.corner()
     transfer = model_blocks.transfer(model_blocks.ramps(folder, header, netlist),
                                      model_blocks.stop_path(folder, header, netlist))
     circuit, lock_error, lock_swing = whole(folder, header, netlist)
     print("\n".join(model_blocks.describe(transfer)))
+    print(f"model_inl_pct = {write_inl(folder / 'model_inl.csv', transfer):.4f}")
     print(f"lock_error_ps = {lock_error * 1e12:.1f}")
     print(f"lock_swing_ps = {lock_swing * 1e12:.1f}")
     print("\n".join(report(transfer, circuit)))

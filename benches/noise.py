@@ -4,16 +4,25 @@ mirror, kT/C at release and quantization in the fine converter's measured code b
 corner. ngspice has no periodic noise analysis, so the figure is an estimate from .noise."""
 
 import sys
+from pathlib import Path
 
 import model_blocks
 import spice_run
 
 sys.path.insert(0, str(spice_run.ROOT))
-from model.noise import conversion_noise, ramp_jitter  # noqa: E402
+from model.noise import conversion_noise, histogram, ramp_jitter  # noqa: E402
 
 SENSOR = 4e-12
 CONVERSIONS = 20000
 SEED = 1
+
+
+def write_histogram(path, estimates):
+    """Counts of the sensor estimates in 41 bins about their mean, written for the datasheet's plot."""
+    counts, edges = histogram(estimates)
+    lines = ["low_ff,high_ff,count"]
+    lines += [f"{low * 1e15:.4f},{high * 1e15:.4f},{count}" for low, high, count in zip(edges, edges[1:], counts)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -37,7 +46,9 @@ def main():
             print(f"jitter_{name}_{term}_ps = {terms[term] * 1e12:.2f}")
     for term in ("comparator", "mirror", "reset", "quantization"):
         print(f"{term}_ff = {result[term] * 1e15:.3f}")
+    print(f"mirror_correlation = {result.correlation:.3f}")
     print(f"noise_ff = {result['noise'] * 1e15:.3f}")
+    write_histogram(folder / "noise_histogram.csv", result.estimates)
     print(spice_run.cpu_line())
 
 

@@ -104,8 +104,10 @@ extracted yet.
      - An RC filter on the mirror's output gate, comparator noise of 80 uV rms at 125 C,
        quantization taken at 575 ps.
      - The filter is in the charge source (2 Mohm rhigh and 1 pF cap_cmim to vdd). The noise bench
-       is not built. A scratch .noise run of the comparator gives 215 uV rms at 125 C against the
-       80 uV budget, which is listed.
+       weights the mirror's current noise over each ramp's own window and correlates the two ramps
+       by their spacing, and takes quantization from the fine converter's code bins at 125 C. CI run
+       of 95ac339: NOISE_FIGURES. The comparator reads COMPARATOR_FIGURES against its 80 uV budget,
+       listed (see F4).
    * - R9
      - A vernier at a 5 ps step, a power bench with twice the logic planned, and a whole deck that
        ended before done.
@@ -122,7 +124,8 @@ extracted yet.
        give 7.5 fF against 7 fF.
      - medium
      - The model predicts crossing times and the unquantized ratio.
-     - The agreement bench and the model are not built.
+     - Agreement bench, CI run of 95ac339: AGREEMENT_FIGURES, with the model's and the circuit's
+       crossing and comparator times printed side by side.
    * - S1
      - The coarse count relies on the synchronisers' clock, the line input and the stop path agreeing
        within 0.4 ns. A routed clock tree that puts the synchronisers' clock 1.1 ns late at the slow
@@ -145,7 +148,8 @@ extracted yet.
        LSB in 0.02 ns steps, a scratch run), and the rms error about the mean from 0.40 to 0.33 LSB
        in a scratch Python model of the encoder. Codes 0 and 4 are inferred from the other edge
        having passed tap 4, which is exact only at 500 ps, but every such pattern lands on a
-       neighbouring code. The model's quantization is not built yet.
+       neighbouring code. The model quantizes each time into the code bins that its own tdc sweep
+       measures at the corner (noise bench).
 
 Findings that were checked and found sound: ramp times and code ranges, the time-out at 1023
 counts, INL from the comparator's slope dependence, sensor leakage, discharge settling, comparator
@@ -216,8 +220,13 @@ schematic or the extracted tdc_core was simulated.
    * - F4
      - Comparator input noise 215 uV rms at 125 C.
      - high
-     - Belongs to the model and comparator work that follows.
-     - Not addressed in this change; listed as comparator_noise.
+     - Current spent as well as delay: a 44 uA tail, a 48u/0.3u pair and 8u/1.2u loads, with a fast
+       second stage so that the slower first stage still recovers within 8 ns.
+     - comparator_noise bench, CI run of 95ac339: COMPARATOR_FIGURES against 80 uV (194 uV for the
+       first cut at ss, 125 C, scratch run), listed. Recovery from overdrive limits the first
+       stage's time constant (design notes, comparator "Noise"). The comparator draws 46.1 uA at tt
+       before the crossing against 18.4 uA, 33 uW more in the power row. The noise row is met
+       (see R8).
    * - F5
      - Power 210.8 uW before the new line, the comparator fix, the reset synchroniser and the
        divider.
@@ -311,8 +320,11 @@ Review of the changed plan
    * - V3
      - A band limit alone for the comparator's noise makes its delay slope- and supply-dependent.
      - medium
-     - Belongs to the comparator work that follows.
-     - Not addressed in this change.
+     - Current as well as delay (see F4). The first stage's band fell only from 28.7 to 23.5 MHz,
+       and its current rose from 16 to 44 uA.
+     - Comparator bench, scratch runs: delay 5.58 to 6.07 ns at 0.67 V/us at the four corners, and
+       0.21 ns from 1.08 to 1.32 V at ss_cold against 0.31 ns for the first cut (budget 0.1 ns,
+       listed). Ramp and supply benches, CI run of 95ac339: RAMP_SUPPLY_FIGURES.
    * - V4
      - The locked rows took about 211 CPU-minutes before the agreement bench and the extracted
        core.
@@ -394,7 +406,9 @@ the others from scratch runs of this change with tdc_core extracted.
      - Whole bench, CI: 0.317 and 0.331 ns at tt for the reference and the sensor ramp, 0.472 and
        0.495 ns at ss_hot, 0.472 and 0.468 ns at ss_cold, 0.217 and 0.228 ns at ff_cold, so the delay
        is common to both ramps within 25 ps at 2.0 pF and cancels in the ratio but for a term of
-       about 1.6e-4 of it at tt. At 4.0 pF the sensor's path reads 0.55 ns at the slow corners.
+       about 1.6e-4 of it at tt. At 4.0 pF the sensor's path reads 0.55 ns at the slow corners. The
+       model carries the stop path from its own run of tdc_core (stop tree less the clock's delay
+       into the line, STOP_PATH_FIGURES in the agreement bench).
    * - G7
      - The tap bins alternate at every corner.
      - medium

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import agreement  # noqa: E402
 import model_blocks  # noqa: E402
+import noise as noise_bench  # noqa: E402
 import spice_run  # noqa: E402
 from model.fits import DelayFit  # noqa: E402
 from model.transfer import Transfer  # noqa: E402
@@ -133,3 +134,36 @@ def test_report_prints_the_model_crossing_times():
     assert float(lines["model_crossing_ref_ns"]) == pytest.approx(REFERENCE * 0.3 / CURRENT * 1e9, rel=1e-6)
     assert float(lines["model_crossing_sen_ns"]) == pytest.approx((2e-12 + NODE) * 0.3 / CURRENT * 1e9, rel=1e-6)
     assert float(lines["model_cmp_sen_ns"]) > float(lines["model_crossing_sen_ns"])
+
+
+def test_inl_file_is_flat_for_a_constant_delay(tmp_path):
+    transfer = Transfer(CURRENT, 0.3, REFERENCE, NODE, DelayFit(5e-9, 0.0), 0.0)
+    assert agreement.write_inl(tmp_path / "inl.csv", transfer) < 1e-9
+    lines = (tmp_path / "inl.csv").read_text().splitlines()
+    assert lines[0] == "sensor_pf,stop_time_ns,inl_pct"
+    assert len(lines) == 102
+    assert lines[1].startswith("2.0000,") and lines[-1].startswith("4.0000,")
+    # the crossing at 2.0 pF plus the 5 ns delay
+    assert float(lines[1].split(",")[1]) == pytest.approx((2e-12 + NODE) * 0.3 / CURRENT * 1e9 + 5, rel=1e-6)
+
+
+def test_inl_file_bows_with_a_slope_dependent_delay(tmp_path):
+    # k / sqrt(S) grows as the square root of the ramp's capacitance, which bows above its chord
+    transfer = Transfer(CURRENT, 0.3, REFERENCE, NODE, DelayFit(0.0, 5e-6), 0.0)
+    worst = agreement.write_inl(tmp_path / "inl.csv", transfer)
+    middle = float((tmp_path / "inl.csv").read_text().splitlines()[51].split(",")[2])
+    assert worst > 1e-4
+    assert middle > 0 and middle == pytest.approx(worst, rel=0.05)
+
+
+def test_histogram_file_counts_every_estimate(tmp_path):
+    estimates = np.array([3.999e-12, 4.0e-12, 4.0e-12, 4.001e-12, 4.002e-12])
+    noise_bench.write_histogram(tmp_path / "histogram.csv", estimates)
+    lines = (tmp_path / "histogram.csv").read_text().splitlines()
+    assert lines[0] == "low_ff,high_ff,count"
+    rows = [line.split(",") for line in lines[1:]]
+    assert len(rows) == 41
+    assert sum(int(row[2]) for row in rows) == 5
+    assert float(rows[0][0]) < 3999.0 + 1e-6 and float(rows[-1][1]) > 4001.0
+    with pytest.raises(ValueError):
+        noise_bench.write_histogram(tmp_path / "bad.csv", np.array([4e-12, float("nan")]))
