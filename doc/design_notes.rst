@@ -83,6 +83,12 @@ Noise
    higher than the same width in 4 to 32 fingers, so no finger of the comparator is wider than
    10 um.
 
+   The model fault was first the tail at its first-cut width (160 um, 16 uA). The noise hardly
+   moved (98.7 uV at ff, 125 C, noise row 3.86 fF, scratch run), because the first stage's band
+   narrows as its current falls and the band-limited noise goes as kT over the gain and the output
+   capacitance, not as 1/gm. The pair at its first-cut width (16 um) lowers its gm/Id at the same
+   current and reads 134.5 uV, and the noise row 4.41 fF, so that is the planted fault.
+
 Fine converter
 --------------
 

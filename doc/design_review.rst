@@ -106,7 +106,9 @@ extracted yet.
      - The filter is in the charge source (2 Mohm rhigh and 1 pF cap_cmim to vdd). The noise bench
        weights the mirror's current noise over each ramp's own window and correlates the two ramps
        by their spacing, and takes quantization from the fine converter's code bins at 125 C. CI run
-       of 95ac339: NOISE_FIGURES. The comparator reads COMPARATOR_FIGURES against its 80 uV budget,
+       of a6b1a43: 3.60, 3.46, 3.46 and 3.88 fF at 125 C at the tt, ss_hot, ss_cold and ff_cold processes and supplies
+       against 4 fF (mirror 1.49 to 1.73 fF, quantization 2.26 to 2.71 fF, comparator 1.99 to 2.00 fF,
+       kT/C 0.89 to 0.95 fF; the mirror correlates 0.68 to 0.73 between the ramps). The comparator reads 94.6 to 95.3 uV against its 80 uV budget,
        listed (see F4).
    * - R9
      - A vernier at a 5 ps step, a power bench with twice the logic planned, and a whole deck that
@@ -124,7 +126,8 @@ extracted yet.
        give 7.5 fF against 7 fF.
      - medium
      - The model predicts crossing times and the unquantized ratio.
-     - Agreement bench, CI run of 95ac339: AGREEMENT_FIGURES, with the model's and the circuit's
+     - Agreement bench, CI run of a6b1a43: 0.20, 0.57, 0.66 and 0.23 fF at tt, ss_hot, ss_cold and ff_cold
+       against 7 fF, with the model's and the circuit's
        crossing and comparator times printed side by side.
    * - S1
      - The coarse count relies on the synchronisers' clock, the line input and the stop path agreeing
@@ -222,11 +225,13 @@ schematic or the extracted tdc_core was simulated.
      - high
      - Current spent as well as delay: a 44 uA tail, a 48u/0.3u pair and 8u/1.2u loads, with a fast
        second stage so that the slower first stage still recovers within 8 ns.
-     - comparator_noise bench, CI run of 95ac339: COMPARATOR_FIGURES against 80 uV (194 uV for the
+     - comparator_noise bench, CI run of a6b1a43: 94.6 to 95.3 uV against 80 uV (194 uV for the
        first cut at ss, 125 C, scratch run), listed. Recovery from overdrive limits the first
        stage's time constant (design notes, comparator "Noise"). The comparator draws 46.1 uA at tt
-       before the crossing against 18.4 uA, 33 uW more in the power row. The noise row is met
-       (see R8).
+       before the crossing against 18.4 uA, 33 uW more in the power row from its operating point, and
+       its second stage about 30 uA more from each crossing until the ramp is reset. The power bench
+       reads 528.3 uW at tt against 489.0 uW before (analog 390.4 against 351.1 uW). The noise row is
+       met (see R8).
    * - F5
      - Power 210.8 uW before the new line, the comparator fix, the reset synchroniser and the
        divider.
@@ -324,7 +329,8 @@ Review of the changed plan
        and its current rose from 16 to 44 uA.
      - Comparator bench, scratch runs: delay 5.58 to 6.07 ns at 0.67 V/us at the four corners, and
        0.21 ns from 1.08 to 1.32 V at ss_cold against 0.31 ns for the first cut (budget 0.1 ns,
-       listed). Ramp and supply benches, CI run of 95ac339: RAMP_SUPPLY_FIGURES.
+       listed). Ramp and supply benches, CI run of a6b1a43: inl 0.027 to 0.043% of span (0.025 to 0.034% before) and supply
+       0.003 to 0.064% of span (0.004 to 0.041% before), the largest at ss_cold.
    * - V4
      - The locked rows took about 211 CPU-minutes before the agreement bench and the extracted
        core.
@@ -408,7 +414,7 @@ the others from scratch runs of this change with tdc_core extracted.
        is common to both ramps within 25 ps at 2.0 pF and cancels in the ratio but for a term of
        about 1.6e-4 of it at tt. At 4.0 pF the sensor's path reads 0.55 ns at the slow corners. The
        model carries the stop path from its own run of tdc_core (stop tree less the clock's delay
-       into the line, STOP_PATH_FIGURES in the agreement bench).
+       into the line, 0.041 to 0.084 ns in the agreement bench).
    * - G7
      - The tap bins alternate at every corner.
      - medium
@@ -537,11 +543,13 @@ figures and the cause.
 Run times
 ---------
 
-Runs, CPU minutes a run and CPU minutes of each bench in the clean-clone CI runs of 86260b4 and, for
-comparison, 808854f, from the CPU time that each deck prints (benches/run_times.py). Both
-configurations start their runs at once, so a run's wall time in CI is longer than its CPU time, and
-its CPU time is about 40% longer than alone, since the runs share the cache and the memory (design
-notes, "CPU time under load").
+Runs, CPU minutes a run and CPU minutes of each bench in the clean-clone CI runs of a6b1a43 and, for
+comparison, 86260b4, from the CPU time that each deck prints and that each command bench prints for
+its own ngspice runs (benches/run_times.py). benches/run_times.py does not read the fault runs; the
+model fault's four noise runs were added here by reading their command logs. Both configurations
+start their runs at once, so a run's wall time in CI is longer than its CPU time, and its CPU time is
+about 40% longer than alone, since the runs share the cache and the memory (design notes, "CPU time
+under load").
 
 .. list-table::
    :header-rows: 1
@@ -550,69 +558,79 @@ notes, "CPU time under load").
    * - Bench
      - Configuration
      - Runs
-     - CPU minutes a run, 86260b4
+     - CPU minutes a run, a6b1a43
+     - CPU minutes, a6b1a43
      - CPU minutes, 86260b4
-     - CPU minutes, 808854f
    * - whole
      - period_cap
      - 14
-     - 9.4 (11.7 at most)
+     - 9.0 (11.2 at most)
+     - 125.5
      - 131.0
-     - 135.9
    * - tdc
      - period_cap
      - 12
-     - 8.5 (9.5)
+     - 8.2 (9.0)
+     - 98.2
      - 102.1
-     - 189.2
    * - tdc
      - tdc_core
      - 4
-     - 8.7 (9.1)
+     - 8.2 (8.5)
+     - 32.6
      - 34.7
-     - 63.8
    * - dll_fast
      - tdc_core
      - 4
-     - 8.8 (9.9)
+     - 8.3 (9.3)
+     - 33.0
      - 35.1
-     - 36.1
    * - dll_slow
      - tdc_core
      - 4
      - 8.2 (9.0)
+     - 32.8
      - 32.9
-     - 37.3
+   * - agreement (new)
+     - period_cap
+     - 4
+     - 9.6 (10.0)
+     - 38.5
+     - -
+   * - noise (new)
+     - period_cap
+     - 4
+     - 6.0 (6.9)
+     - 24.0
+     - -
+   * - noise under the model fault (new)
+     - period_cap
+     - 4
+     - 5.0 (5.6)
+     - 20.1
+     - -
    * - power
      - period_cap
      - 1
+     - 17.8
+     - 17.8
      - 18.2
-     - 18.2
-     - 19.9
-   * - ramp, supply, tspc_setup and its fault, logic, DRC, LVS, extraction, build and make test
+   * - ramp, supply, tspc_setup and its fault, comparator_noise, logic, DRC, LVS, extraction, build and make test
      - both
      -
      - not printed
-     - 16.2 (the rest of the run's 370.2)
-     - 17.5 (of 499.7)
+     - 15.2 (the rest of the run's 437.5)
+     - 16.2 (of 370.2)
 
-The run of 86260b4 took 2951 s (49 minutes) and 370.2 CPU-minutes: 2833 s for period_cap's checks
-and 2786 s for tdc_core's beside them, the rest for the build and `make test`. Only the tdc bench
-changed between the two runs; the other benches' CPU minutes moved by up to 12% (dll_slow) with the
-load beside them. period_cap's power run set the end: it started at the beginning, among 32 runs on
-8 cores, and ran alone for its last minute or so. The four attempts, in doc/design_notes.rst, are the
-near-lock start with its lock check, the 50 ps step and KLU in the whole and power benches ("Kick at
-a near-lock start", "Rejected time points in the whole bench", "Linear solver"), more stops a period
-in the tdc bench ("Stop rate in the tdc bench"), and the tdc bench's 20 ps step, saved nets and
-start read from the run itself ("Integration step", "Mismatch samples and the near-lock start"); an
-lsb deck that swept only the ends of the interior bins was dropped ("Mean LSB from the ends of the
-interior bins").
+The run of a6b1a43 took 3581 s (60 minutes, within the 75 asked and at the 60 of the earlier goal)
+and 437.5 CPU-minutes, against 2951 s and 370.2 CPU-minutes for 86260b4. The agreement, noise and
+comparator_noise benches and the model fault add about 83 CPU-minutes; the comparator's change left
+the other benches' CPU time within 6% of the earlier run. The agreement and noise runs start after
+period_cap's tdc runs, since signoff queues runs in the order of the rows, and the noise row's
+ss_cold runs repeat ss_hot's conditions, since the row sets 125 C at each corner. The noise bench
+spends most of its time in its own sweep of the fine converter (55 stops 80 ps apart, about 4 CPU
+minutes), and the agreement bench in its whole-circuit run (about 9). The CPU minutes stay over the
+360 of the sign-off time goal and are listed as ci_time; the OpenROAD flow and the logic bench
+that remain are estimated at 10 to 20 CPU-minutes more, on one core, which at this run's use of the
+cores would bring CI to about 62 minutes.
 
-The specification's remaining benches are estimated from these figures. The agreement bench runs
-the whole circuit at 2.0 pF at the four corners, about 4 x 10 = 40 CPU minutes at this run's 9.4 a
-whole run (11.7 at most), and block runs for the model of about 2 more. The noise bench is .noise of
-the comparator and the mirror at 125 C, under a minute. The logic bench is Icarus, under a minute.
-The flow runs OpenROAD on the control once, on one core, estimated at 10 to 20 minutes. Together they
-add about 65 CPU minutes, to about 435. At the 94% use of the cores that this run reached (370.2
-CPU-minutes in 49.2 minutes on 8 cores), that is about 9 minutes more, about 58 minutes in all,
-within the 75 minutes asked, and over the 360 CPU-minutes by about 75.

@@ -24,31 +24,34 @@ kit's device cells and signed off extracted.
 ## Results
 
 tdc_core is simulated from its extracted layout in every bench that holds it, with the other blocks
-as schematics. Every figure below comes from the clean-clone `.ci/run` of commit 86260b4, started on
-2026-12-26 at 14:45. It took 49 minutes and 370 CPU-minutes on 8 cores, and ended with SIGNOFF OPEN
-for period_cap (11 of 18 rows met, the seven failures all listed in signoff/pending) and SIGNOFF OPEN
-for tdc_core (DRC, LVS, the lsb row and the layout fault pass, the start-up rows are open). Rows that
-are missed or not built stand in signoff/pending with their reasons. The power figure is analog
-351.1 uW, control 130.8 uW and the clock pin 7.1 uW.
+as schematics. Every figure below comes from the clean-clone `.ci/run` of commit a6b1a43, started on
+2026-12-26 at 18:27. It took 60 minutes (3581 s) and 437 CPU-minutes on 8 cores, and ended with
+SIGNOFF OPEN for period_cap (13 of 19 rows met, the six failures all listed in signoff/pending, both
+faults caught) and SIGNOFF OPEN for tdc_core (DRC, LVS, the lsb row and the layout fault pass, the
+start-up rows are open). Rows that are missed or not built stand in signoff/pending with their
+reasons. The power figure is analog 390.4 uW, control 130.8 uW and the clock pin 7.1 uW. The noise
+and model_agreement figures come from the model, built from block runs at each corner, and
+model_agreement compares it with the whole circuit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| whole_typical | 2 LSB | 0.58 | | | |
-| whole_corners | 2 LSB | 0.58 | 0.59 | 0.92 | 0.75 |
-| whole_mismatch, 8 samples | 2 LSB | 0.11 to 0.77 | | | |
-| inl (and inl_stretch, 0.1%, printed only) | 0.2% of span | 0.028 | 0.034 | 0.028 | 0.025 |
-| supply | 0.1% of span | 0.004 | 0.020 | 0.041 | 0.027 |
-| conversion_time, 4.0 pF | 1200 ns | | 1048 | 1040 | |
-| power | 300 uW | **489.0, missed** | | | |
+| whole_typical | 2 LSB | 0.48 | | | |
+| whole_corners | 2 LSB | 0.48 | 0.14 | 0.34 | 0.32 |
+| whole_mismatch, 8 samples | 2 LSB | 0.26 to 0.77 | | | |
+| inl (and inl_stretch, 0.1%, printed only) | 0.2% of span | 0.033 | 0.043 | 0.033 | 0.027 |
+| supply | 0.1% of span | 0.003 | 0.038 | 0.064 | 0.030 |
+| conversion_time, 4.0 pF | 1200 ns | | 1060 | 1052 | |
+| power | 300 uW | **528.3, missed** | | | |
 | lsb | 425 to 575 ps | 480.0 | 474.3 | 468.6 | 480.0 |
 | dnl | 0.5 LSB | 0.25 | 0.35 | 0.37 | 0.28 |
 | dnl_mismatch, 8 samples | 0.5 LSB | 0.25 to 0.45 | | | |
-| noise, noise_stretch | 4, 3 fF rms | not built | | | |
-| model_agreement | 7 fF | not built | | | |
+| noise at 125 C, model (noise_stretch, 3 fF, printed only) | 4 fF rms | 3.60 | 3.46 | 3.46 | 3.88 |
+| model_agreement, model against the whole circuit | 7 fF | 0.20 | 0.57 | 0.66 | 0.23 |
 | logic_bench | 0 | not built | | | |
 | logic_reset | 0 | 0 (Icarus) | | | |
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | not built | | | |
 | tspc_setup_skew (own row, schematic of tspc_ff) | 30 ps | 1.6 | 7.4 | 24.7 | 8.9 |
+| comparator_noise at 125 C (own row) | 80 uV rms | **94.6** | **95.1** | **95.1** | **95.3** |
 | tdc_core: DRC, LVS, layout fault | clean, match, caught | pass | | | |
 | tdc_core: lsb | 425 to 575 ps | 480.0 | 474.3 | 468.6 | 480.0 |
 | tdc_core: dll_fast_lock (own row) | 200 cycles | **no figure, swings 115 ps** | 38 | 143 | **no figure, swings 238 ps** |
@@ -62,10 +65,20 @@ The whole, tdc and power benches start the loop capacitor near its lock value an
 they measure, that the line has settled: its eight stages either stay within 150 ps of their mean or
 swing about it. A run whose loop has not settled is voided, not measured.
 
-The stop path from the cmp pin to the tap flip-flops' clocks is 0.317 and 0.331 ns at tt for the reference and the sensor ramp, 0.472 and 0.495 ns at ss_hot, 0.472 and 0.468 ns at ss_cold and 0.217 and 0.228 ns at ff_cold (whole bench, CI). It
-is common to both ramps within 25 ps at 2.0 pF (at 4.0 pF the sensor ramp's slower comparator edge adds about 80 ps at the slow corners), so it cancels in the ratio but for a term of
-d (1 - ratio) / t_ref, where d is the delay: at tt (ratio 1.153, t_ref 311 ns) that is 1.6e-4 of the
-ratio, about 0.4 fF at 2.35 pF of reference node.
+The noise rows run at 125 C at each corner's process and supply, so the ss_cold column repeats
+ss_hot. The noise figure is the spread of 20,000 seeded conversions of a 4.0 pF sensor. At ff,
+1.32 V and 125 C, the worst, its terms are quantization 2.71 fF, comparator 2.00 fF, mirror 1.73 fF
+and kT/C 0.95 fF. The comparator's own row misses its 80 uV budget, which the noise row still
+absorbs. With the comparator's input pair at its first-cut width (the model fault), the noise row
+reads 4.06 to 4.41 fF and fails at every corner. The agreement bench's crossing times agree with the
+whole circuit's within 0.14 ns and its comparator edges within 0.21 ns, and the model's dense INL
+over 2 to 4 pF is 0.021 to 0.027% of span.
+
+The stop path from the cmp pin to the tap flip-flops' clocks is 0.300 and 0.304 ns at tt for the
+reference and the sensor ramp, 0.439 and 0.446 ns at ss_hot, 0.437 and 0.442 ns at ss_cold and
+0.199 and 0.211 ns at ff_cold (whole bench, CI). It is common to both ramps within 15 ps at 2.0 pF,
+so it cancels in the ratio but for a term of d (1 - ratio) / t_ref, where d is the delay: at tt
+(ratio 1.150, t_ref 317 ns) that is 1.4e-4 of the ratio, about 0.3 fF at 2.35 pF of reference node.
 
 The tdc bench also prints each stage's delay for a rising and a falling input. A stage whose input
 rises takes 521 to 544 ps at tt and a falling input 435 to 455 ps, and 532 to 572 against 415 to
@@ -123,13 +136,13 @@ signoff/pending, which is the one list of what is not met or not built.
 On a fresh machine, from the project's root:
 
     make conversion    # one conversion at typical: prints t_ref, t_sen, their ratio and the crossing times
-    make test          # the project's tests (Icarus benches, measurement scripts, netlister)
+    make test          # the project's tests (Icarus benches, measurement scripts, netlister, model)
 
 `make test` installs requirements.txt into a venv under build/venv on its first run. Both were run
-on fresh clones of commit 86260b4 with an empty HOME: `make test` passed 215 tests (in the CI run),
-and `make conversion` printed t_ref = 621, t_sen = 716, ratio = 1.15298 and crossing
-times of 305.407 and 352.602 ns (time_error_lsb 0.582), with tdc_core extracted. It took 7 minutes
-(413 s) on an otherwise idle machine, the set-up (venv, layout) included.
+on fresh clones of commit a6b1a43 with an empty HOME: `make test` passed 365 tests (in the CI run),
+and `make conversion` printed t_ref = 633, t_sen = 728, ratio = 1.15008 and crossing
+times of 310.877 and 358.429 ns (time_error_lsb 0.485), with tdc_core extracted. It took 7 minutes
+(398 s) on an otherwise idle machine, the set-up (venv, layout) included.
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in signoff/ (tdc_core beside period_cap, period_cap with 24 runs at once so that its
@@ -150,7 +163,8 @@ its lock check voids it if the loop has not settled.
 | ip/ | one subcircuit a file, hand-written SPICE |
 | benches/ | ngspice decks and the bench scripts |
 | rtl/ | the conversion control in SystemVerilog, one module a file |
+| model/ | the Python model of the conversion and its tests |
 | flow/ | synthesis on sg13g2_stdcell and the gate-netlist writer |
-| tests/ | pytest tests, Icarus benches (tests/rtl), inputs written here (tests/cases) |
+| tests/ | pytest tests, Icarus benches (tests/rtl), inputs written here (tests/cases), planted faults (tests/faults) |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
