@@ -629,7 +629,11 @@ the other benches' CPU time within 6% of the earlier run. The agreement and nois
 period_cap's tdc runs, since signoff queues runs in the order of the rows, and the noise row's
 ss_cold runs repeat ss_hot's conditions, since the row sets 125 C at each corner. The noise bench
 spends most of its time in its own sweep of the fine converter (55 stops 80 ps apart, about 4 CPU
-minutes), and the agreement bench in its whole-circuit run (about 9). The CPU minutes stay over the
+minutes), and the agreement bench in its whole-circuit run (about 9). Read from the run folders'
+file times, the agreement runs took 17 to 18 minutes each, starting about 36 minutes into the run,
+the noise runs 13 to 15 minutes, and the model fault's four noise runs 5 to 6 minutes at the very
+end, after every row, with only those four on the 8 cores (signoff's fault stage took 339 s). The
+comparator_noise runs take a second or two. The CPU minutes stay over the
 360 of the sign-off time goal and are listed as ci_time; the OpenROAD flow and the logic bench
 that remain are estimated at 10 to 20 CPU-minutes more, on one core, which at this run's use of the
 cores would bring CI to about 62 minutes.
