@@ -106,35 +106,9 @@ def ramp_jitter(transfer, capacitance_total, jitter):
     return terms
 
 
-def check_terms(terms):
-    terms = tuple(terms)
-    unknown = [term for term in terms if term not in TERMS]
-    if unknown:
-        raise ValueError(f"unknown noise term {unknown[0]!r}, the terms are {', '.join(TERMS)}")
-    return terms
-
-
 def decoded_times(times, offsets, edges, period):
     """Times quantized after a random phase offset, with the offset taken off again."""
     return digital_time(times + offsets, edges, period) - offsets
-
-
-def ramp_times(transfer, capacitance_total, jitter, edges, count=20000, seed=1, terms=TERMS, period=PERIOD):
-    """Measured stop times of one ramp over count conversions, with only the given terms active."""
-    total = checks.number("ramp capacitance", capacitance_total, checks.positive)
-    count = checks.integer("count", count, 1, 10**8)
-    edges = check_edges(edges, period)
-    terms = check_terms(terms)
-
-    rng = np.random.default_rng(seed)
-    normal = rng.standard_normal(count)
-    offsets = rng.uniform(0.0, period, count)
-    budget = ramp_jitter(transfer, total, jitter)
-    sigma = math.sqrt(sum(budget[term] ** 2 for term in terms if term in JITTER_TERMS))
-    times = transfer.stop_time(total) + sigma * normal
-    if "quantization" in terms:
-        times = decoded_times(times, offsets, edges, period)
-    return times
 
 
 @dataclass(frozen=True, eq=False)

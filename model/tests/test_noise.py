@@ -72,7 +72,8 @@ def test_ramp_jitter(fitted):
 
 
 def test_quantization_of_one_ramp(fitted):
-    times = noise.ramp_times(fitted, REFERENCE, quiet(), EQUAL, count=50000, terms=("quantization",))
+    offsets = np.random.default_rng(1).uniform(0.0, 4e-9, 50000)
+    times = noise.decoded_times(np.full(offsets.size, fitted.reference_time()), offsets, EQUAL, 4e-9)
     error = times - fitted.reference_time()
     assert np.std(error) == close(LSB / math.sqrt(12), 0.03)
     assert abs(np.mean(error)) < 0.02 * LSB
@@ -119,8 +120,6 @@ def test_bad_conversion(fitted):
         noise.conversion_noise(fitted, -1e-12, quiet(), EQUAL)
     with pytest.raises(ValueError, match="exactly 9"):
         noise.conversion_noise(fitted, SENSOR, quiet(), EQUAL[:8])
-    with pytest.raises(ValueError, match="unknown noise term"):
-        noise.ramp_times(fitted, REFERENCE, quiet(), EQUAL, terms=("thermal",))
 
 
 def test_white_mirror_noise_is_uncorrelated_between_ramps():
