@@ -16,6 +16,8 @@ ASYMPTOTIC_TERMS = 10
 SWAP_CYCLES = 9
 CORRELATION_POINTS = 40
 CORRELATION_REACH = 400
+BELOW_POINTS = 65
+DECADE_POINTS = 200
 
 
 def comparator_jitter(noise_v, slope):
@@ -139,6 +141,17 @@ def spectrum_on(frequencies, psd, grid):
     return np.where(grid > frequencies[-1], 0.0, inside)
 
 
+def correlation_grid(first, last, windows, separation):
+    """Frequencies from 0 Hz to last: even below the table's first point, log-spaced above it for the 1/f part,
+    with an even step fine enough for the ripple of the window responses and of their spacing."""
+    step = 1 / (CORRELATION_POINTS * max(windows.max(), separation))
+    below = np.linspace(0.0, first, max(BELOW_POINTS, math.ceil(first / step) + 1))
+    decades = math.log10(last / first)
+    above = np.union1d(np.geomspace(first, last, max(2, math.ceil(decades * DECADE_POINTS) + 1)),
+                       np.arange(first, last, step))
+    return np.concatenate([below[:-1], above])
+
+
 def mirror_correlation(frequencies, psd, windows, separation):
     """Correlation of the mirror's charge errors over two ramps of the given lengths whose centres lie separation
     apart. Noise slower than the gap between the ramps moves both alike and cancels in the ratio."""
@@ -148,9 +161,12 @@ def mirror_correlation(frequencies, psd, windows, separation):
     separation = checks.number("separation", separation, checks.non_negative)
     frequencies, psd = check_spectrum(frequencies, psd)
 
-    # the grid resolves the window responses' ripple up to where they have fallen by 400 times
-    step = 1 / (CORRELATION_POINTS * windows.max())
-    grid = np.arange(0.0, min(frequencies[-1], CORRELATION_REACH / windows.min()) + step, step)
+    # the grid reaches where the window responses have fallen by 400 times
+    last = min(frequencies[-1], CORRELATION_REACH / windows.min())
+    if last > frequencies[0]:
+        grid = correlation_grid(frequencies[0], last, windows, separation)
+    else:
+        grid = np.linspace(0.0, last, BELOW_POINTS)
     density = spectrum_on(frequencies, psd, grid)
     first, second = (window * np.sinc(grid * window) for window in windows)
     cross = np.trapezoid(density * first * second * np.cos(2 * np.pi * grid * separation), grid)
