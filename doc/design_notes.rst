@@ -27,6 +27,26 @@ Output device gm/Id
    At L = 4 um the output device read gm/Id 5.6 at tt but 6.5 at ss_cold and ff_cold. L = 5 um with
    the bias resistor cut to 80 kohm gives 5.0 (tt), 5.8 (ss_cold), 4.2 (ss_hot) and 5.7 (ff_cold).
 
+Output noise at 125 C
+   With the mirror correlation integrated on a log grid (see "Mirror noise shared by the ramps"),
+   the noise row read 4.07 fF at ff, 1.32 V, 125 C against 4 fF, with a mirror term of 2.12 fF
+   (scratch run of the noise bench). The charge source's .noise contributions, weighted by the two
+   ramp windows as the ratio sees them, showed that term to be mostly white at 125 C. The output
+   device's channel noise gave 66% of its variance and its gate noise 12%, the gate filter's rhigh
+   15%, and flicker only 6% (output device) and 2% (input device), because slow noise moves both
+   ramps alike. Four times the output device's area (3u/10u) therefore moved the term only to
+   1.95 fF. An 80 kohm rppd under each 1.5u/5u mirror device cut the channel noise to 1.63 fF, but
+   pulled ibias to -11 mV and the output's 0.1% compliance from 0.51 to 0.42 V at ss_hot. The
+   mirror devices are now 6u/5u over 80 kohm, and the copy 3u/5u over 160 kohm. Their lower vsg
+   pays for the drop, so ibias sits at 0.15 V (ss_hot) and 0.12 V (ss_cold, 0.15 V before) and the
+   output current stays within 0.1% up to 0.54 V at ss_hot. The mirror term reads 1.66 fF at ff,
+   the degeneration resistor now being 39% of it. A 2 pF gate capacitor would have saved another
+   0.07 fF and was left out. The charge source is not drawn, so no layout changed. The ramp node
+   sees only the cascode's drain, which did not change, and the model's node capacitance moved by
+   0.06 fF at ff. INL read 0.033, 0.043, 0.033 and 0.028% and the supply shift 0.002, 0.037, 0.064
+   and 0.027% of span at tt, ss_hot, ss_cold and ff_cold, as before (scratch runs of the ramp and
+   supply benches; mirror figures from scratch .noise and dc runs of the charge source at 125 C).
+
 Input mux
 ---------
 
@@ -479,7 +499,16 @@ Mirror noise shared by the ramps
    bench). Its current noise has a flicker corner near 1 MHz, and noise slower than the ramps moves
    both crossing times by the same fraction, which the ratio cancels. The model now draws the two
    ramps' mirror errors with the correlation that the PSD gives over their windows and the nine
-   cycles between them (0.72 at ss_hot), and the term reads 1.48 fF.
+   cycles between them.
+   That correlation was first integrated on an even grid from 0 Hz with a 38 kHz step, which
+   carried the flicker density of the table's first point (1 kHz) across the whole first step and
+   counted the slow noise that both ramps share several times over. It read 0.68 to 0.73, and the
+   noise row 3.88 fF at ff, 1.32 V, 125 C (CI run of a6b1a43). On a white-plus-1/f spectrum with a
+   1 MHz corner it gave 0.88 against 0.70 from a fine-grid integral of the same definition. The
+   grid is now even below the table's first point and log-spaced above it, joined with the even
+   step that the windows' ripple needs. A model test holds it within 2% of the fine-grid
+   reference, and the correlation reads 0.52 to 0.56 with the first mirror (scratch run of the
+   noise bench), which is why the mirror was changed (see "Output noise at 125 C").
 
 Comparator delay against slope
    The delay was first fitted as d0 + k / sqrt(S) over the reference and the 1.0, 3.0 and 4.0 pF

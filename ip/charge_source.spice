@@ -2,29 +2,33 @@
 
 * input diode
 * the resistor sets the mirror's vsd, and its far end (ibias) serves as the cascode gate
-* mirror device, the same as the output device
-xm1 s1 x vdd vdd sg13_lv_pmos w=1.5u l=5u ng=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* mirror device and its degeneration, the same as the output's
+xm1 s1 x rm1 vdd sg13_lv_pmos w=6u l=5u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xr4 vdd rm1 vss rppd w=0.5u l=30.6u b=4
 * cascode at gm/id about 18 for a low vdsat
 xm2 x ibias s1 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 80 kohm, 0.16 V at 2 uA, rppd for its small spread and temperature coefficient
 xr1 x ibias vss rppd w=0.5u l=30.6u b=4
 
 * output
-* gm/id 5 at tt and 5.8 when cold, so that it adds little current noise
-xm3 s3 gate vdd vdd sg13_lv_pmos w=1.5u l=5u ng=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* at 125 C the noise in the ramps' band is white and mostly this device's
+* over 80 kohm it gives 40% less noise power than a bare 1.5u/5u device, and its lower vsg pays for the 0.16 V drop
+xm3 s3 gate rm3 vdd sg13_lv_pmos w=6u l=5u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xr5 vdd rm3 vss rppd w=0.5u l=30.6u b=4
 * as xm2, saturated up to out = 0.4 V at ss, 1.08 V
 xm4 out ibias s3 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * gate filter
-* the 2 us corner leaves the output device as the only noise source within the ramp band
+* the 2 us corner ends the input side's noise below the ramps' band
 * 2 Mohm, no dc current flows through it
 xr2 x gate vss rhigh w=0.5u l=33.1u b=19
 * 1 pF to vdd so that the gate follows the supply
 xc1 gate vdd cap_cmim w=26u l=26u
 
 * copy for the nmos diode
-* 1 uA, half of xm1 by one finger of the same width
-xm5 s5 x vdd vdd sg13_lv_pmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* 1 uA, half of xm1 in fingers of the same width, over twice its resistor
+xm5 s5 x rm5 vdd sg13_lv_pmos w=3u l=5u ng=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xr6 vdd rm5 vss rppd w=0.5u l=30.6u b=9
 * half of xm2
 xm6 ncas ibias s5 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 180 kohm, 0.18 V at 1 uA
