@@ -135,9 +135,18 @@ def test_white_mirror_noise_far_apart_is_uncorrelated(separation):
     assert abs(noise.mirror_correlation(frequencies, psd, [290e-9, 659e-9], separation)) < 0.02
 
 
+def fine_grid(first, last):
+    return np.concatenate([np.linspace(0.0, first, 4001)[:-1], np.geomspace(first, last, 1000001)])
+
+
+def flicker(frequency):
+    """White plus 1/f with a 1 MHz corner."""
+    return WHITE * (1 + 1e6 / frequency)
+
+
 def fine_correlation(spectrum, first, last, windows, separation):
     """The correlation's definition on a fine grid: flat below the first point, log-spaced above it."""
-    grid = np.concatenate([np.linspace(0.0, first, 4001)[:-1], np.geomspace(first, last, 1000001)])
+    grid = fine_grid(first, last)
     density = spectrum(np.maximum(grid, first))
     first_window, second_window = (window * np.sinc(grid * window) for window in windows)
     cross = np.trapezoid(density * first_window * second_window * np.cos(2 * np.pi * grid * separation), grid)
@@ -146,15 +155,11 @@ def fine_correlation(spectrum, first, last, windows, separation):
 
 
 def test_flicker_mirror_correlation_against_fine_grid():
-    # white plus 1/f with a 1 MHz corner, tabled from 1 kHz at 20 points a decade as the mirror deck writes it
+    # tabled from 1 kHz at 20 points a decade, as the mirror deck writes it
     windows, separation = [290e-9, 659e-9], 290e-9 / 2 + 36e-9 + 659e-9 / 2
-
-    def spectrum(frequency):
-        return WHITE * (1 + 1e6 / frequency)
-
     frequencies = np.logspace(3, 9, 121)
-    expected = fine_correlation(spectrum, 1e3, 1e9, windows, separation)
-    correlation = noise.mirror_correlation(frequencies, spectrum(frequencies), windows, separation)
+    expected = fine_correlation(flicker, 1e3, 1e9, windows, separation)
+    correlation = noise.mirror_correlation(frequencies, flicker(frequencies), windows, separation)
     assert 0.3 < expected < 0.9
     assert correlation == close(expected, 0.02)
 
@@ -162,11 +167,10 @@ def test_flicker_mirror_correlation_against_fine_grid():
 def test_flicker_mirror_jitter_against_fine_grid():
     window = 659e-9
     frequencies = np.logspace(3, 9, 121)
-    psd = WHITE * (1 + 1e6 / frequencies)
-    grid = np.concatenate([np.linspace(0.0, 1e3, 4001)[:-1], np.geomspace(1e3, 1e9, 1000001)])
-    density = WHITE * (1 + 1e6 / np.maximum(grid, 1e3))
-    expected = math.sqrt(np.trapezoid(density * (window * np.sinc(grid * window)) ** 2, grid)) / CURRENT
-    assert noise.mirror_jitter(frequencies, psd, window, CURRENT) == close(expected, 0.02)
+    grid = fine_grid(1e3, 1e9)
+    charge = np.trapezoid(flicker(np.maximum(grid, 1e3)) * (window * np.sinc(grid * window)) ** 2, grid)
+    expected = math.sqrt(charge) / CURRENT
+    assert noise.mirror_jitter(frequencies, flicker(frequencies), window, CURRENT) == close(expected, 0.02)
 
 
 def test_slow_mirror_noise_moves_both_ramps_alike():
