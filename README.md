@@ -4,13 +4,13 @@ PERIOD-CAP is a time-domain capacitance-to-digital front end on IHP SG13G2 (sg13
 1.08 to 1.32 V, -40 to 125 C). A cascoded PMOS mirror copies a 2 uA bias into a 2 to 4 pF sensor
 or an on-chip 2 pF cap_cmim reference, and a comparator flags the moment the ramp reaches a 0.3 V
 threshold. A counter on the 250 MHz clock takes whole periods, and an eight-stage delay line
-sampled by TSPC flip-flops resolves the last period in steps of T/8 (500 ps). A delay-locked loop
-holds the eight stages to one clock period at every corner, so the step stays at T/8 within the
-loop's dither and offset. The ratio of the sensor time to the reference time carries the
-capacitance, so the current, the threshold and the comparator offset cancel to first order. Every
-ramp starts with the release of the discharge switch alone, so that its charge injection is common
-to both ramps. tdc_core, the delay line with its flip-flops and loop, is drawn in KLayout from the
-kit's device cells and signed off extracted.
+sampled by TSPC flip-flops resolves the last period in steps of T/8 (500 ps). Once it has locked,
+a delay-locked loop holds the eight stages to one clock period at every corner, so the step stays
+at T/8 within the loop's dither and offset. The ratio of the sensor time to the reference time
+carries the capacitance, so the current, the threshold and the comparator offset cancel to first
+order. Every ramp starts with the release of the discharge switch alone, so that its charge
+injection is common to both ramps. tdc_core, the delay line with its flip-flops and loop, is drawn
+in KLayout from the kit's device cells and signed off extracted.
 
 ```
  ibias 2 uA --> charge_source --ramp--> input_mux --ramp--> comparator --cmp--+--> control (stop sync, capture)
@@ -20,6 +20,16 @@ kit's device cells and signed off extracted.
                                                               delay_bias (locked loop, trim[2:0]), 8 TSPC, stop tree --tap_q[7:0]--> control
  control: sequencer, prescaler and gated count, synchronisers, capture, encoder --> dis, sel_ref, sel_sen, line_en; t_ref, t_sen, done, err
 ```
+
+A conversion is valid only after power-up has settled. The gate filter of the charge source's
+output device (2 Mohm rhigh and 1 pF cap_cmim to vdd, a 2 us time constant) starts at the supply,
+so the output current rises slowly and needs many time constants to settle, and the delay-locked
+loop must have locked. A conversion started before both gives a wrong ratio, because the current
+changes between its two ramps. After a 10 ns supply ramp, with 2 uA into ibias through 20 Mohm and
+1 pF, the output current came within 0.1% of its final value 17 us (ff_cold), 21 us (tt), 23 us
+(ss_hot) and 33 us (ss_cold) after the ramp. These figures come from a scratch transient of the
+charge source's schematic, with out held at 0 V as the discharge switch holds it and its bias
+outputs into PMOS diodes as the comparator and the delay bias take them.
 
 ## Results
 
@@ -60,6 +70,14 @@ model_agreement compares it with the whole circuit.
 | tdc_core: dll_slow_lock (own row) | 200 cycles | **no figure, swings 120 ps** | 168 | **no figure, 4.206 ns after 1 us** | **no figure, swings 239 ps** |
 | tdc_core: dll_slow_dither (own row) | 5 ps | **no figure** | **5.24** | **no figure** | **no figure** |
 | tdc_core: dll_slow_phase_error (own row) | 40 ps | **no figure** | **126.1** | **no figure** | **no figure** |
+
+The start-up rows of tdc_core (dll_fast_* and dll_slow_*) come from decks that feed its ib from an
+ideal 2 uA source through 20 Mohm and 1 pF, so they show the loop's own start-up. In
+period_cap_analog, ib comes from the charge source's ib_dly, which settles with the charge source.
+Fed that way after a 10 ns supply ramp, with the loop capacitor at 0 V, the loop at ss_hot reached
+lock only after 252 cycles and misses the 200-cycle lock row after power-up (phase error 75.5 ps,
+dither 6.7 ps; scratch run of the fast-end deck with the charge source added, extracted core, trim
+code 6).
 
 The whole, tdc and power benches start the loop capacitor near its lock value and check, before
 they measure, that the line has settled: its eight stages either stay within 150 ps of their mean or
