@@ -9,9 +9,7 @@ import line_lock
 import wrdata
 
 PREFIX = "xdut.xtdc."
-COLUMNS = ["time", "v(clk)", "v(cmp)"] + line_lock.columns(PREFIX)
-# the check opens once the bias nodes have followed the started capacitor, about 8 cycles after the start
-CHECK_START = 40e-9
+COLUMNS = ["time", "v(clk)", "v(cmp)", "v(line_en)"] + line_lock.columns(PREFIX)
 
 
 def read_waves(path):
@@ -19,18 +17,25 @@ def read_waves(path):
 
 
 def check(waves, until):
-    """Mean error of eight stages against one period and their peak-to-peak swing, in s, over the window from
-    CHECK_START to the first rising edge of cmp after it (until='stop') or to the end of the waves (until='end')."""
+    """Mean error of eight stages against one period and their peak-to-peak swing, in s, over the window from the
+    first rise of line_en to the first rising edge of cmp after it (until='stop') or to the end of the waves
+    (until='end')."""
     level, period = line_lock.clock(waves)
+    # the benches begin the conversion 9 or more cycles after the start, once the bias nodes have followed the
+    # started capacitor
+    begins = wrdata.crossings(waves["time"], waves["v(line_en)"], level)
+    if not len(begins):
+        raise ValueError("line_en never rises, so the check never opens")
+    start = begins[0]
     end = waves["time"][-1]
     if until == "stop":
         stops = wrdata.crossings(waves["time"], waves["v(cmp)"], level)
-        stops = stops[stops > CHECK_START]
+        stops = stops[stops > start]
         if not len(stops):
             raise ValueError("cmp never rises after the check opens")
         end = stops[0]
     inputs, delays = line_lock.line_delays(waves, PREFIX, level)
-    window = (inputs >= CHECK_START) & (inputs <= end)
+    window = (inputs >= start) & (inputs <= end)
     return line_lock.settled(delays[window], period)
 
 

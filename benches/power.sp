@@ -5,8 +5,8 @@ PERIOD-CAP power during a conversion, control on transistors, each phase weighte
 .include lock_start.inc
 
 * The loop capacitor starts near lock, an initial condition that the operating point holds, and the reset
-* is released at 30 ns. benches/lock_post.py checks that the loop stays settled from 40 ns to the end
-* of the run, the measured conversion included, and voids the run where it does not.
+* is released at 30 ns. benches/lock_post.py checks that the loop stays settled from the rise of line_en to
+* the end of the run, the measured conversion included, and voids the run where it does not.
 .param tready=20n
 .ic v(xdut.xtdc.xbias_vctrl)={vctrl_start}
 .include conversion.inc
@@ -77,7 +77,7 @@ run
 shell sh $ROOT/benches/cpu_seconds.sh
 set wr_singlescale
 set wr_vecnames
-wrdata lock_waves.txt v(clk) v(cmp) v(xdut.xtdc.line) v(xdut.xtdc.s_1) v(xdut.xtdc.s_2) v(xdut.xtdc.s_3) v(xdut.xtdc.s_4) v(xdut.xtdc.s_5) v(xdut.xtdc.s_6) v(xdut.xtdc.s_7) v(xdut.xtdc.s_8)
+wrdata lock_waves.txt v(clk) v(cmp) v(line_en) v(xdut.xtdc.line) v(xdut.xtdc.s_1) v(xdut.xtdc.s_2) v(xdut.xtdc.s_3) v(xdut.xtdc.s_4) v(xdut.xtdc.s_5) v(xdut.xtdc.s_6) v(xdut.xtdc.s_7) v(xdut.xtdc.s_8)
 meas tran supply_level find v(analog_source) at=10n
 let half = supply_level/2
 meas tran begin when v(line_en)=$&half rise=1

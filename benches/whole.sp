@@ -5,10 +5,12 @@ PERIOD-CAP whole conversion, reference then sensor
 .include lock_start.inc
 
 * The loop capacitor starts near lock, an initial condition that the operating point holds, and the reset
-* is released at 30 ns. benches/lock_post.py checks that the loop has settled from 40 ns up to the
-* reference stop and voids the run where it has not. The capacitor is named as in the flat extracted netlist,
-* since ngspice ignores an .ic on a name that does not exist.
-.param tready=20n
+* is released at 530 ns. benches/lock_post.py checks that the loop has settled from the rise of line_en up to
+* the reference stop and voids the run where it has not. The capacitor is named as in the flat extracted
+* netlist, since ngspice ignores an .ic on a name that does not exist.
+* A mismatch sample at tt can start over 300 ps from its own lock point, which the fine pump takes up to 110
+* cycles to close, so the loop runs 125 cycles before the reset is released.
+.param tready=520n
 .ic v(xdut.xtdc.xbias_vctrl)={vctrl_start}
 .include conversion.inc
 
@@ -177,7 +179,7 @@ run
 shell sh $ROOT/benches/cpu_seconds.sh
 set wr_singlescale
 set wr_vecnames
-wrdata lock_waves.txt v(clk) v(cmp) v(xdut.xtdc.line) v(xdut.xtdc.s_1) v(xdut.xtdc.s_2) v(xdut.xtdc.s_3) v(xdut.xtdc.s_4) v(xdut.xtdc.s_5) v(xdut.xtdc.s_6) v(xdut.xtdc.s_7) v(xdut.xtdc.s_8)
+wrdata lock_waves.txt v(clk) v(cmp) v(line_en) v(xdut.xtdc.line) v(xdut.xtdc.s_1) v(xdut.xtdc.s_2) v(xdut.xtdc.s_3) v(xdut.xtdc.s_4) v(xdut.xtdc.s_5) v(xdut.xtdc.s_6) v(xdut.xtdc.s_7) v(xdut.xtdc.s_8)
 meas tran supply_level find v(vdd) at=10n
 let half = supply_level/2
 meas tran release_ref when v(dis)=$&half fall=1 td=20n

@@ -742,3 +742,16 @@ Mismatch samples and the near-lock start
    same three cycles, and goes on where no restart is needed (ngspice's stop and resume), so a run
    that keeps its start simulates its first 57 ns once. In the CI run of 86260b4 only mismatch
    sample 1, 260 ps fast at the 20 ps step, restarted.
+
+Whole-bench samples drawn afresh
+   The charge source's three degeneration resistors take mismatch draws ahead of tdc_core, so every
+   later device drew afresh in the eight whole samples. In the CI run of c0f953d samples 5 and 7
+   reached the check window 157 and 283 ps slow, passed their mean 2 and 1 times, first at cycle 43
+   of 84, and the check voided both, so whole_mismatch had no value. Samples 2 and 3, 265 and 254 ps
+   fast, passed the check while still approaching lock, which they first crossed at cycles 108 and
+   96 (lock errors -186 and -179 ps against -51 and -68 ps once settled). Every sample settled 42 to
+   68 ps short of one period, so only the start differs from sample to sample, by the spread of the
+   lock point on the loop capacitor. The whole bench now holds the reset until 530 ns, so the loop
+   runs 125 cycles before the conversion, and benches/lock_post.py opens its check at the rise of
+   line_en, where the conversion begins, in place of a fixed 40 ns. The whole and agreement runs
+   simulate about 50% longer, about 76 CPU-minutes more in CI by estimate.

@@ -24,8 +24,9 @@ RAMP = 100e-12
 CYCLES = 74
 PS = 1e-12
 
-# input edges cross at 4k + 1.11 ns, so the check window holds cycles 10 to 41 up to a stop at 167 ns and 10 to 73 to
-# the end, 32 and 64 edges with as many odd cycles as even ones
+# line_en rises at 40 ns and input edges cross at 4k + 1.11 ns, so the check window holds cycles 10 to 41 up to a stop
+# at 167 ns and 10 to 73 to the end, 32 and 64 edges with as many odd cycles as even ones
+BEGIN = 40e-9
 STOP = 167e-9
 # a stop after 20 ns that still comes before the check opens
 EARLY_STOP = 32e-9
@@ -35,9 +36,10 @@ UP = (430 + 20 * np.arange(8)) * PS
 DOWN = (475 + 5 * np.arange(8)) * PS
 
 
-def write_waves(folder, extra, stops=(STOP,)):
+def write_waves(folder, extra, stops=(STOP,), begins=(BEGIN,)):
     """The bench's waves for a line that takes extra(k) s longer than one period in clock cycle k, an eighth of it in
-    each stage, and a cmp that rises at each of stops and falls 20 ns later.
+    each stage, a cmp that rises at each of stops and falls 20 ns later, and a line_en that rises at each of begins
+    and falls 200 ns later.
 
     Cycles 0 to 9 enter the line before the check opens and take 300 ps less, as a line still following its started
     bias.
@@ -45,7 +47,8 @@ def write_waves(folder, extra, stops=(STOP,)):
     time = np.arange(0, FIRST_EDGE + (CYCLES + 2) * PERIOD, STEP)
     clocks = FIRST_EDGE + PERIOD * np.arange(CYCLES)
     shift = np.array([extra(k) - (300 * PS if k < 10 else 0) for k in range(CYCLES)]) / 8
-    columns = [time, wave(time, clocks, clocks + PERIOD / 2), wave(time, stops, np.add(stops, 20e-9))]
+    columns = [time, wave(time, clocks, clocks + PERIOD / 2), wave(time, stops, np.add(stops, 20e-9)),
+               wave(time, begins, np.add(begins, 200e-9))]
 
     # line input and taps 1 to 8, odd taps inverted
     rises, falls = clocks + BUFFER, clocks + BUFFER + PERIOD / 2
@@ -76,7 +79,7 @@ def run(*arguments, env=None):
 
 def test_columns():
     taps = [f"v(xdut.xtdc.s_{k})" for k in range(1, 9)]
-    assert lock_post.COLUMNS == ["time", "v(clk)", "v(cmp)", "v(xdut.xtdc.line)"] + taps
+    assert lock_post.COLUMNS == ["time", "v(clk)", "v(cmp)", "v(line_en)", "v(xdut.xtdc.line)"] + taps
 
 
 @pytest.mark.parametrize("until", ["stop", "end"])
@@ -146,6 +149,24 @@ def test_drift_before_the_stop(tmp_path):
     done = run(tmp_path, "--until", "end")
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["lock_error_ps = -45.6", "lock_swing_ps = 480.0"]
+
+
+def test_window_opens_when_line_en_rises(tmp_path):
+    # the approach of test_drift_before_the_stop, with line_en rising at 121 ns, after it: cycles 30 to 41 swing
+    write_waves(tmp_path, lambda k: 20 * PS + (-400 * PS * (1 - (k - 10) / 20) if k < 30 else swing(k, 80 * PS)),
+                begins=(121e-9,))
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["lock_error_ps = 20.0", "lock_swing_ps = 160.0"]
+
+
+@pytest.mark.parametrize("until", ["stop", "end"])
+def test_line_en_never_rises(tmp_path, until):
+    write_waves(tmp_path, settled(20 * PS), begins=())
+    done = run(tmp_path, "--until", until)
+    assert done.returncode != 0
+    assert "line_en never rises" in done.stderr
+    assert "lock_error_ps" not in done.stdout
 
 
 @pytest.mark.parametrize("offset, printed", [(180 * PS, "180.0"), (-180 * PS, "-180.0")])

@@ -81,7 +81,9 @@ code 6).
 
 The whole, tdc and power benches start the loop capacitor near its lock value and check, before
 they measure, that the line has settled: its eight stages either stay within 150 ps of their mean or
-swing about it. A run whose loop has not settled is voided, not measured.
+swing about it. A run whose loop has not settled is voided, not measured. The whole bench lets the
+loop run 125 cycles before the conversion begins, since a mismatch sample can lock over 300 ps from
+the corner's start value.
 
 The noise rows run at 125 C at each corner's process and supply, so the ss_cold column repeats
 ss_hot. The noise figure is the spread of 20,000 seeded conversions of a 4.0 pF sensor. At ff,
