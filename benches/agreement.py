@@ -20,7 +20,9 @@ WHOLE = ["code_ref", "code_sen", "crossing_ref_ns", "crossing_sen_ns", "stop_ref
 
 def whole(folder, header, netlist):
     """The whole bench's codes and times, from a checked lock; the deck's default sensor is 2.0 pF."""
-    log = model_blocks.run_deck(folder, "whole", header, netlist, minutes=60)
+    # the corner's own start value is its settled lock point, so the conversion begins without the 125 cycles that
+    # the deck gives a mismatch sample to lock
+    log = model_blocks.run_deck(folder, "whole", header, netlist, {"tready": "20n"}, minutes=60)
     found = spice_run.values(log, WHOLE)
     if found["done_level"] < 0.5 or found["err_level"] > 0.5:
         raise ValueError(f"the conversion did not finish (done {found['done_level']:g}, err {found['err_level']:g})")

@@ -11,7 +11,7 @@ xm2 x ibias s1 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8
 xr1 x ibias vss rppd w=0.5u l=30.6u b=4
 
 * output
-* at 125 C the noise in the ramps' band is white and mostly this device's
+* in the ramps' band its noise is white channel noise, which the degeneration cuts
 * over 80 kohm it gives 40% less noise power than a bare 1.5u/5u device, and its lower vsg pays for the 0.16 V drop
 xm3 s3 gate rm3 vdd sg13_lv_pmos w=6u l=5u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xr5 vdd rm3 vss rppd w=0.5u l=30.6u b=4
