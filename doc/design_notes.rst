@@ -46,6 +46,9 @@ Output noise at 125 C
    0.06 fF at ff. INL read 0.033, 0.043, 0.033 and 0.028% and the supply shift 0.002, 0.037, 0.064
    and 0.027% of span at tt, ss_hot, ss_cold and ff_cold, as before (scratch runs of the ramp and
    supply benches; mirror figures from scratch .noise and dc runs of the charge source at 125 C).
+   At tt the reference ramp now crosses 47 ps earlier (310.830 against 310.877 ns) and t_ref reads
+   632 where it read 633, so model_agreement, which sets the circuit's codes against the model's
+   unquantized ratio, reads 4.12 fF at tt against 0.20 before (CI run of 3c52607).
 
 Input mux
 ---------

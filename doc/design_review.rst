@@ -105,11 +105,11 @@ extracted yet.
        quantization taken at 575 ps.
      - The filter is in the charge source (2 Mohm rhigh and 1 pF cap_cmim to vdd). The noise bench
        weights the mirror's current noise over each ramp's own window and correlates the two ramps
-       by their spacing, and takes quantization from the fine converter's code bins at 125 C. CI run
-       of a6b1a43: 3.60, 3.46, 3.46 and 3.88 fF at 125 C at the tt, ss_hot, ss_cold and ff_cold processes and supplies
-       against 4 fF (mirror 1.49 to 1.73 fF, quantization 2.26 to 2.71 fF, comparator 1.99 to 2.00 fF,
-       kT/C 0.89 to 0.95 fF; the mirror correlates 0.68 to 0.73 between the ramps). The comparator reads 94.6 to 95.3 uV against its 80 uV budget,
-       listed (see F4).
+       by their spacing, and takes quantization from the fine converter's code bins at 125 C. CI:
+       3.56, 3.44, 3.44 and 3.88 fF at 125 C at the tt, ss_hot, ss_cold and ff_cold processes and
+       supplies against 4 fF (mirror 1.42 to 1.66 fF, quantization 2.27 to 2.71 fF, comparator 1.99
+       to 2.00 fF, kT/C 0.89 to 0.95 fF; the mirror correlates 0.39 to 0.40 between the ramps). The
+       comparator reads 94.6 to 95.3 uV against its 80 uV budget, listed (see F4).
    * - R9
      - A vernier at a 5 ps step, a power bench with twice the logic planned, and a whole deck that
        ended before done.
@@ -126,9 +126,10 @@ extracted yet.
        give 7.5 fF against 7 fF.
      - medium
      - The model predicts crossing times and the unquantized ratio.
-     - Agreement bench, CI run of a6b1a43: 0.20, 0.57, 0.66 and 0.23 fF at tt, ss_hot, ss_cold and ff_cold
-       against 7 fF, with the model's and the circuit's
-       crossing and comparator times printed side by side.
+     - Agreement bench, CI run of 3c52607: 4.12, 0.56, 0.65 and 0.24 fF at tt, ss_hot, ss_cold and
+       ff_cold against 7 fF (0.20, 0.57, 0.66 and 0.23 in the CI run of a6b1a43), with the model's
+       and the circuit's crossing and comparator times printed side by side. At tt t_ref now reads
+       one code below the model's reference time, which alone is about 4 fF.
    * - S1
      - The coarse count relies on the synchronisers' clock, the line input and the stop path agreeing
        within 0.4 ns. A routed clock tree that puts the synchronisers' clock 1.1 ns late at the slow
@@ -291,6 +292,12 @@ schematic or the extracted tdc_core was simulated.
      - With the loop capacitor given on its extracted name the whole bench's operating point converges
        (ff_cold, scratch); in the CI run, which missed that name, every whole run fell back to a
        transient operating point.
+   * - F12
+     - The mirror correlation's even grid lumped 1/f noise, and the noise row read 3.88 fF at ff,
+       125 C against a due 4.07.
+     - medium
+     - Log grid; mirror 6u/5u over 80 kohm.
+     - Model tests; noise bench, CI: 3.88 fF.
 
 Review of the changed plan
 --------------------------
@@ -543,8 +550,8 @@ figures and the cause.
 Run times
 ---------
 
-Runs, CPU minutes a run and CPU minutes of each bench in the clean-clone CI runs of a6b1a43 and, for
-comparison, 86260b4, from the CPU time that each deck prints and that each command bench prints for
+Runs, CPU minutes a run and CPU minutes of each bench in the clean-clone CI runs of 3c52607 and, for
+comparison, a6b1a43, from the CPU time that each deck prints and that each command bench prints for
 its own ngspice runs (benches/run_times.py). benches/run_times.py does not read the fault runs; the
 model fault's four noise runs were added here by reading their command logs. Both configurations
 start their runs at once, so a run's wall time in CI is longer than its CPU time, and its CPU time is
@@ -558,83 +565,82 @@ under load").
    * - Bench
      - Configuration
      - Runs
-     - CPU minutes a run, a6b1a43
+     - CPU minutes a run, 3c52607
+     - CPU minutes, 3c52607
      - CPU minutes, a6b1a43
-     - CPU minutes, 86260b4
    * - whole
      - period_cap
      - 14
-     - 9.0 (11.2 at most)
+     - 10.0 (11.4 at most)
+     - 139.4
      - 125.5
-     - 131.0
    * - tdc
      - period_cap
      - 12
-     - 8.2 (9.0)
+     - 5.6 (6.2)
+     - 67.6
      - 98.2
-     - 102.1
    * - tdc
      - tdc_core
      - 4
-     - 8.2 (8.5)
+     - 5.6 (5.8)
+     - 22.3
      - 32.6
-     - 34.7
    * - dll_fast
      - tdc_core
      - 4
-     - 8.3 (9.3)
+     - 5.6 (6.4)
+     - 22.5
      - 33.0
-     - 35.1
    * - dll_slow
      - tdc_core
      - 4
-     - 8.2 (9.0)
+     - 5.8 (6.4)
+     - 23.1
      - 32.8
-     - 32.9
-   * - agreement (new)
+   * - agreement
      - period_cap
      - 4
-     - 9.6 (10.0)
+     - 6.5 (6.9)
+     - 26.1
      - 38.5
-     - -
-   * - noise (new)
+   * - noise
      - period_cap
      - 4
-     - 6.0 (6.9)
+     - 4.2 (4.9)
+     - 16.9
      - 24.0
-     - -
-   * - noise under the model fault (new)
+   * - noise under the model fault
      - period_cap
      - 4
-     - 5.0 (5.6)
+     - 3.8 (4.3)
+     - 15.1
      - 20.1
-     - -
    * - power
      - period_cap
      - 1
+     - 13.2
+     - 13.2
      - 17.8
-     - 17.8
-     - 18.2
    * - ramp, supply, tspc_setup and its fault, comparator_noise, logic, DRC, LVS, extraction, build and make test
      - both
      -
      - not printed
-     - 15.2 (the rest of the run's 437.5)
-     - 16.2 (of 370.2)
+     - 10.6 (the rest of the run's 356.8)
+     - 15.2 (of 437.5)
 
-The run of a6b1a43 took 3581 s (60 minutes, within the 75 asked and at the 60 of the earlier goal)
-and 437.5 CPU-minutes, against 2951 s and 370.2 CPU-minutes for 86260b4. The agreement, noise and
-comparator_noise benches and the model fault add about 83 CPU-minutes; the comparator's change left
-the other benches' CPU time within 6% of the earlier run. The agreement and noise runs start after
-period_cap's tdc runs, since signoff queues runs in the order of the rows, and the noise row's
-ss_cold runs repeat ss_hot's conditions, since the row sets 125 C at each corner. The noise bench
-spends most of its time in its own sweep of the fine converter (55 stops 80 ps apart, about 4 CPU
-minutes), and the agreement bench in its whole-circuit run (about 9). Read from the run folders'
-file times, the agreement runs took 17 to 18 minutes each, starting about 36 minutes into the run,
-the noise runs 13 to 15 minutes, and the model fault's four noise runs 5 to 6 minutes at the very
-end, after every row, with only those four on the 8 cores (signoff's fault stage took 339 s). The
-comparator_noise runs take a second or two. The CPU minutes stay over the
-360 of the sign-off time goal and are listed as ci_time; the OpenROAD flow and the logic bench
-that remain are estimated at 10 to 20 CPU-minutes more, on one core, which at this run's use of the
-cores would bring CI to about 62 minutes.
+The run of 3c52607 took 3049 s (51 minutes) and 356.8 CPU-minutes, against 3581 s and 437.5
+CPU-minutes for a6b1a43. The benches that did not change (tdc, dll_fast, dll_slow) took 25 to 31%
+less CPU a run than in the run of a6b1a43, so this machine was faster on the day. The whole runs
+simulate about 50% longer than before, since the loop runs 125 cycles before each conversion
+(doc/design_notes.rst, "Whole-bench samples drawn afresh"), and took 11% more CPU. The run of
+d1574d0, with the same benches but for the agreement bench's start, took 4324 s (72 minutes) and
+469.5 CPU-minutes, its agreement runs 54.7 CPU-minutes with the 125 cycles that they now leave out.
+The spread between the two runs is the machine's, and 72 minutes is within the 75 asked with little
+to spare. The noise row's ss_cold runs repeat ss_hot's conditions, since the row sets 125 C at each
+corner, and the agreement and noise runs start after period_cap's tdc runs, since signoff queues
+runs in the order of the rows. The model fault's four noise runs come last, after every row (the
+fault stage took 259 s). The CPU minutes are within the 360 of the sign-off time goal in this run
+and over it in the run of d1574d0, and stay listed as ci_time. The OpenROAD flow and the logic
+bench that remain are estimated at 10 to 20 CPU-minutes more, on one core.
 

@@ -34,29 +34,29 @@ outputs into PMOS diodes as the comparator and the delay bias take them.
 ## Results
 
 tdc_core is simulated from its extracted layout in every bench that holds it, with the other blocks
-as schematics. Every figure below comes from the clean-clone `.ci/run` of commit a6b1a43, started on
-2026-12-26 at 18:27. It took 60 minutes (3581 s) and 437 CPU-minutes on 8 cores, and ended with
+as schematics. Every figure below comes from the clean-clone `.ci/run` of commit 3c52607, started on
+2026-12-27 at 09:13. It took 51 minutes (3049 s) and 357 CPU-minutes on 8 cores, and ended with
 SIGNOFF OPEN for period_cap (13 of 19 rows met, the six failures all listed in signoff/pending, both
 faults caught) and SIGNOFF OPEN for tdc_core (DRC, LVS, the lsb row and the layout fault pass, the
 start-up rows are open). Rows that are missed or not built stand in signoff/pending with their
-reasons. The power figure is analog 390.4 uW, control 130.8 uW and the clock pin 7.1 uW. The noise
+reasons. The power figure is analog 390.5 uW, control 130.8 uW and the clock pin 7.1 uW. The noise
 and model_agreement figures come from the model, built from block runs at each corner, and
 model_agreement compares it with the whole circuit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| whole_typical | 2 LSB | 0.48 | | | |
-| whole_corners | 2 LSB | 0.48 | 0.14 | 0.34 | 0.32 |
-| whole_mismatch, 8 samples | 2 LSB | 0.26 to 0.77 | | | |
-| inl (and inl_stretch, 0.1%, printed only) | 0.2% of span | 0.033 | 0.043 | 0.033 | 0.027 |
-| supply | 0.1% of span | 0.003 | 0.038 | 0.064 | 0.030 |
+| whole_typical | 2 LSB | 0.47 | | | |
+| whole_corners | 2 LSB | 0.47 | 0.57 | 0.27 | 0.33 |
+| whole_mismatch, 8 samples | 2 LSB | 0.08 to 0.57 | | | |
+| inl (and inl_stretch, 0.1%, printed only) | 0.2% of span | 0.033 | 0.043 | 0.033 | 0.028 |
+| supply | 0.1% of span | 0.002 | 0.037 | 0.064 | 0.027 |
 | conversion_time, 4.0 pF | 1200 ns | | 1060 | 1052 | |
 | power | 300 uW | **528.3, missed** | | | |
 | lsb | 425 to 575 ps | 480.0 | 474.3 | 468.6 | 480.0 |
 | dnl | 0.5 LSB | 0.25 | 0.35 | 0.37 | 0.28 |
 | dnl_mismatch, 8 samples | 0.5 LSB | 0.25 to 0.45 | | | |
-| noise at 125 C, model (noise_stretch, 3 fF, printed only) | 4 fF rms | 3.60 | 3.46 | 3.46 | 3.88 |
-| model_agreement, model against the whole circuit | 7 fF | 0.20 | 0.57 | 0.66 | 0.23 |
+| noise at 125 C, model (noise_stretch, 3 fF, printed only) | 4 fF rms | 3.56 | 3.44 | 3.44 | 3.88 |
+| model_agreement, model against the whole circuit | 7 fF | 4.12 | 0.56 | 0.65 | 0.24 |
 | logic_bench | 0 | not built | | | |
 | logic_reset | 0 | 0 (Icarus) | | | |
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | not built | | | |
@@ -87,16 +87,19 @@ the corner's start value.
 
 The noise rows run at 125 C at each corner's process and supply, so the ss_cold column repeats
 ss_hot. The noise figure is the spread of 20,000 seeded conversions of a 4.0 pF sensor. At ff,
-1.32 V and 125 C, the worst, its terms are quantization 2.71 fF, comparator 2.00 fF, mirror 1.73 fF
-and kT/C 0.95 fF. The comparator's own row misses its 80 uV budget, which the noise row still
-absorbs. With the comparator's input pair at its first-cut width (the model fault), the noise row
-reads 4.06 to 4.41 fF and fails at every corner. The agreement bench's crossing times agree with the
-whole circuit's within 0.14 ns and its comparator edges within 0.21 ns, and the model's dense INL
-over 2 to 4 pF is 0.021 to 0.027% of span.
+1.32 V and 125 C, the worst, it leaves 0.12 fF (3%) of the limit, and its terms are quantization
+2.71 fF, comparator 2.00 fF, mirror 1.66 fF and kT/C 0.95 fF. The comparator's own row misses its
+80 uV budget, which the noise row still absorbs. With the comparator's input pair at its first-cut
+width (the model fault), the noise row reads 4.10 fF at tt, 3.995 fF at ss and 4.39 fF at ff and
+fails at tt and ff. The agreement bench's crossing times agree with the whole circuit's within
+0.15 ns and its comparator edges within 0.21 ns, and the model's dense INL over 2 to 4 pF is 0.021
+to 0.027% of span. model_agreement compares the model's unquantized ratio with the circuit's codes,
+so one code step of t_ref moves it by about 4 fF. At tt the reference stop comes 0.4 LSB above the
+centre of code 632, which t_ref reads, and the row reads 4.12 fF, where 633 would give about 0.5 fF.
 
-The stop path from the cmp pin to the tap flip-flops' clocks is 0.300 and 0.304 ns at tt for the
-reference and the sensor ramp, 0.439 and 0.446 ns at ss_hot, 0.437 and 0.442 ns at ss_cold and
-0.199 and 0.211 ns at ff_cold (whole bench, CI). It is common to both ramps within 15 ps at 2.0 pF,
+The stop path from the cmp pin to the tap flip-flops' clocks is 0.304 and 0.299 ns at tt for the
+reference and the sensor ramp, 0.443 and 0.447 ns at ss_hot, 0.450 and 0.449 ns at ss_cold and
+0.200 and 0.210 ns at ff_cold (whole bench, CI). It is common to both ramps within 11 ps at 2.0 pF,
 so it cancels in the ratio but for a term of d (1 - ratio) / t_ref, where d is the delay: at tt
 (ratio 1.150, t_ref 317 ns) that is 1.4e-4 of the ratio, about 0.3 fF at 2.35 pF of reference node.
 
@@ -159,10 +162,11 @@ On a fresh machine, from the project's root:
     make test          # the project's tests (Icarus benches, measurement scripts, netlister, model)
 
 `make test` installs requirements.txt into a venv under build/venv on its first run. Both were run
-on fresh clones of commit a6b1a43 with an empty HOME: `make test` passed 365 tests (in the CI run),
-and `make conversion` printed t_ref = 633, t_sen = 728, ratio = 1.15008 and crossing
-times of 310.877 and 358.429 ns (time_error_lsb 0.485), with tdc_core extracted. It took 7 minutes
-(398 s) on an otherwise idle machine, the set-up (venv, layout) included.
+on fresh clones of commit 3c52607 with an empty HOME: `make test` passed 372 tests (in the CI run),
+and `make conversion` printed t_ref = 632, t_sen = 728, ratio = 1.15190 and crossing times of
+310.830 and 358.383 ns (time_error_lsb 0.474), with tdc_core extracted. It took 10 minutes (573 s)
+on an otherwise idle machine, the set-up (venv, layout) included. A third of the simulated time is
+the 125 cycles that the loop runs before the conversion.
 
 `.ci/run` installs what it uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in signoff/ (tdc_core beside period_cap, period_cap with 24 runs at once so that its
