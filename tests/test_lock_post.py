@@ -134,11 +134,16 @@ def test_drift_after_the_stop(tmp_path):
     assert "lock_error_ps" not in done.stdout
 
 
+def approach(k):
+    """From 380 ps short the line approaches lock one way over cycles 10 to 29, then swings 80 ps either way about
+    20 ps long."""
+    return 20 * PS + (-400 * PS * (1 - (k - 10) / 20) if k < 30 else swing(k, 80 * PS))
+
+
 def test_drift_before_the_stop(tmp_path):
-    # from 380 ps short the line approaches lock one way over cycles 10 to 29, then swings 80 ps either way about 20 ps
-    # long. over the default window the approach averages 210 ps short of the lock point, which leaves the mean
-    # 111.25 ps short of one period and 269 ps from the first cycle, and the line passes the mean once
-    write_waves(tmp_path, lambda k: 20 * PS + (-400 * PS * (1 - (k - 10) / 20) if k < 30 else swing(k, 80 * PS)))
+    # over the default window the approach averages 210 ps short of the lock point, which leaves the mean 111.25 ps
+    # short of one period and 269 ps from the first cycle, and the line passes the mean once
+    write_waves(tmp_path, approach)
     done = run(tmp_path)
     assert done.returncode != 0
     assert "swing by 480 ps and pass their mean 1 times in the check window, first at cycle 14 of 32" in done.stderr
@@ -152,9 +157,8 @@ def test_drift_before_the_stop(tmp_path):
 
 
 def test_window_opens_when_line_en_rises(tmp_path):
-    # the approach of test_drift_before_the_stop, with line_en rising at 121 ns, after it: cycles 30 to 41 swing
-    write_waves(tmp_path, lambda k: 20 * PS + (-400 * PS * (1 - (k - 10) / 20) if k < 30 else swing(k, 80 * PS)),
-                begins=(121e-9,))
+    # line_en rises at 121 ns, after the approach: cycles 30 to 41 swing
+    write_waves(tmp_path, approach, begins=(121e-9,))
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["lock_error_ps = 20.0", "lock_swing_ps = 160.0"]
