@@ -756,5 +756,7 @@ Whole-bench samples drawn afresh
    68 ps short of one period, so only the start differs from sample to sample, by the spread of the
    lock point on the loop capacitor. The whole bench now holds the reset until 530 ns, so the loop
    runs 125 cycles before the conversion, and benches/lock_post.py opens its check at the rise of
-   line_en, where the conversion begins, in place of a fixed 40 ns. The whole and agreement runs
-   simulate about 50% longer, about 76 CPU-minutes more in CI by estimate.
+   line_en, where the conversion begins, in place of a fixed 40 ns. The whole runs simulate about
+   50% longer. The agreement bench keeps a 20 ns start, since a nominal corner starts at its own
+   settled lock point; with the 125 cycles its runs took 54.7 CPU-minutes in the CI run of d1574d0,
+   against 26.1 without them in the run of 3c52607.
